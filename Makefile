@@ -1,0 +1,47 @@
+# Veralo build, sign-off and tests
+
+VENV := .venv
+PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending clean
+
+all: venv views signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+# Rebuild every layout and netlist from source; the build step of every fault.
+views: layouts netlists
+
+layouts:
+	$(RUN) -m veralo.build --out build/gds
+
+netlists:
+	$(RUN) -m veralo.netlist --out build/netlist $(wildcard xschem/*.sch)
+
+signoff: views
+	signoff run signoff/primitives.toml
+
+test: venv views
+	@status=0; \
+	echo "== pytest"; $(RUN) -m pytest tests || status=1; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending (not met or not built yet)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Veralo: SKY130 layout primitives and low-noise analog blocks"""
