@@ -1,5 +1,7 @@
 """Primitive test cells"""
 
+from pathlib import Path
+
 import klayout.db as kdb
 
 from veralo import layout as lay
@@ -63,8 +65,11 @@ CELLS = {
 
 
 def build(name, path):
+    """Write one test cell's GDS; a cell that fails to draw leaves no file behind."""
+    path = Path(path)
+    if path.exists():
+        path.unlink()
     layout = kdb.Layout()
     layout.dbu = 0.001
     CELLS[name](layout)
-    layout.cell(name)
     layout.write(str(path))

@@ -116,7 +116,7 @@ def check_layer(name, value):
 
 def via_stack(layout, bottom, top, width, height, name=None, kit="sky130A"):
     """Stack from one metal to another over a width x height area (um), with a full cut array on each level."""
-    techmod.load(kit)
+    kit_tech = techmod.load(kit)
     check_layer("bottom", bottom)
     check_layer("top", top)
     low, high = METALS.index(bottom), METALS.index(top)
@@ -124,30 +124,33 @@ def via_stack(layout, bottom, top, width, height, name=None, kit="sky130A"):
         raise LayoutError(f"bottom = '{bottom}' must lie below top = '{top}'")
     on_grid("width", width)
     on_grid("height", height)
-
-    cell = new_cell(layout, name or f"via_{bottom}_{top}_{nm(width)}x{nm(height)}")
-    paint = Painter(layout, cell, kit)
     w, h = nm(width), nm(height)
 
+    # check every level before drawing
     for metal in METALS[low:high + 1]:
         width_rule, area_rule = METAL_RULES[metal]
-        if min(w, h) < paint.rule(width_rule):
+        if min(w, h) < nm(kit_tech.rule(width_rule)):
             raise LayoutError(f"stack {width} x {height} um is narrower than {metal}'s minimum width "
-                              f"({width_rule}, {paint.tech.rule(width_rule)} um)")
-        if w * h < paint.tech.rule(area_rule) * 1e6:
+                              f"({width_rule}, {kit_tech.rule(width_rule)} um)")
+        if w * h < kit_tech.rule(area_rule) * 1e6 - 1e-6:
             raise LayoutError(f"stack {width} x {height} um is under {metal}'s minimum area "
-                              f"({area_rule}, {paint.tech.rule(area_rule)} um2)")
-        paint.box(metal, 0, 0, w, h)
-
+                              f"({area_rule}, {kit_tech.rule(area_rule)} um2)")
+    arrays = {}
     for metal in METALS[low:high]:
         cut, size_rule, space_rule, below_rule, above_rule = CUTS[metal]
-        size, space = paint.rule(size_rule), paint.rule(space_rule)
-        enclosure = max(paint.rule(r) for r in (below_rule, above_rule) if r)
-        xs = cut_array(w, size, space, enclosure)
-        ys = cut_array(h, size, space, enclosure)
+        size, space = nm(kit_tech.rule(size_rule)), nm(kit_tech.rule(space_rule))
+        enclosure = max(nm(kit_tech.rule(r)) for r in (below_rule, above_rule) if r)
+        xs, ys = cut_array(w, size, space, enclosure), cut_array(h, size, space, enclosure)
         if not xs or not ys:
             raise LayoutError(f"stack {width} x {height} um holds no {cut} cut "
                               f"({size_rule} {size / 1000} um with {enclosure / 1000} um enclosure)")
+        arrays[cut] = (size, xs, ys)
+
+    cell = new_cell(layout, name or f"via_{bottom}_{top}_{w}x{h}")
+    paint = Painter(layout, cell, kit)
+    for metal in METALS[low:high + 1]:
+        paint.box(metal, 0, 0, w, h)
+    for cut, (size, xs, ys) in arrays.items():
         for x in xs:
             for y in ys:
                 paint.box(cut, x, y, x + size, y + size)
@@ -196,7 +199,7 @@ def tap_strip(paint, kind, x0, x1, yc, well=None):
 
 def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"):
     """Multi-finger LVT MOS: fingers of width x length (um) with gate, source, drain and body straps on met1."""
-    techmod.load(kit)
+    kit_tech = techmod.load(kit)
     if kind not in ("n", "p"):
         raise LayoutError(f"kind = '{kind}' must be 'n' (nfet_01v8_lvt) or 'p' (pfet_01v8_lvt)")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
@@ -204,14 +207,14 @@ def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"
     if length < MIN_LENGTH_UM - 1e-9:
         raise LayoutError(f"length = {length} um is under {MIN_LENGTH_UM} um, the shortest L of the "
                           f"LVT devices (poly.1b for pfet_01v8_lvt, the project's rule for both)")
+    if width < kit_tech.rule("diff/tap.2") - 1e-9:
+        raise LayoutError(f"width = {width} um is under the transistor width rule "
+                          f"(diff/tap.2, {kit_tech.rule('diff/tap.2')} um)")
     on_grid("length", length)
     on_grid("width", width)
 
     cell = new_cell(layout, name or f"{kind}fet_lvt_w{nm(width)}_l{nm(length)}_f{fingers}")
     paint = Painter(layout, cell, kit)
-    if width < paint.tech.rule("diff/tap.2") - 1e-9:
-        raise LayoutError(f"width = {width} um is under the transistor width rule "
-                          f"(diff/tap.2, {paint.tech.rule('diff/tap.2')} um)")
 
     w, l = nm(width), nm(length)
     licon, licon_space = paint.rule("licon.1"), paint.rule("licon.2")
@@ -315,13 +318,11 @@ def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"
 
 def guard_ring(layout, box, spacing=None, width=None, pitch=None, contents=None, name=None, kit="sky130A"):
     """Closed p-tap ring around a box (um: left, bottom, right, top), strapped on li and met1."""
-    techmod.load(kit)
-    cell = new_cell(layout, name or "ptap_ring")
-    paint = Painter(layout, cell, kit)
-    licon = paint.tech.rule("licon.1")
-    min_spacing = paint.tech.rule("diff/tap.3")
-    min_width = licon + 2 * paint.tech.rule("licon.7")
-    min_pitch = licon + paint.tech.rule("licon.2")
+    kit_tech = techmod.load(kit)
+    licon = kit_tech.rule("licon.1")
+    min_spacing = kit_tech.rule("diff/tap.3")
+    min_width = licon + 2 * kit_tech.rule("licon.7")
+    min_pitch = licon + kit_tech.rule("licon.2")
     spacing = min_spacing if spacing is None else spacing
     width = min_width if width is None else width
     pitch = min_pitch if pitch is None else pitch
@@ -341,6 +342,8 @@ def guard_ring(layout, box, spacing=None, width=None, pitch=None, contents=None,
             raise LayoutError(f"ring box {tuple(box)} is smaller than its contents {tuple(contents)} "
                               f"(the ring must keep diff/tap.3 from everything it encloses)")
 
+    cell = new_cell(layout, name or "ptap_ring")
+    paint = Painter(layout, cell, kit)
     x0, y0, x1, y1 = (nm(v) for v in box)
     gap, ring = nm(spacing), nm(width)
     inner = (x0 - gap, y0 - gap, x1 + gap, y1 + gap)

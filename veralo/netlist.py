@@ -65,15 +65,20 @@ def netlist(schematic, out_dir):
         except subprocess.TimeoutExpired as error:
             raise NetlistError(f"xschem did not finish {schematic} in 120 s") from error
 
-    messages = (result.stdout + result.stderr).strip()
-    if result.returncode != 0:
-        raise NetlistError(f"xschem failed on {schematic} (exit {result.returncode}): {messages}")
-    complaint = re.search(r"^.*(error|not found|cannot|can't|unknown).*$", messages, re.I | re.M)
-    if complaint:
-        raise NetlistError(f"xschem complained on {schematic}: {complaint.group(0).strip()}")
-    if not target.is_file():
-        raise NetlistError(f"xschem wrote no netlist for {schematic}")
-    check_netlist(cell, target.read_text())
+    # remove a netlist that fails any check, so no later step reads it
+    try:
+        messages = (result.stdout + result.stderr).strip()
+        if result.returncode != 0:
+            raise NetlistError(f"xschem failed on {schematic} (exit {result.returncode}): {messages}")
+        complaint = re.search(r"^.*(error|not found|cannot|can't|unknown).*$", messages, re.I | re.M)
+        if complaint:
+            raise NetlistError(f"xschem complained on {schematic}: {complaint.group(0).strip()}")
+        if not target.is_file():
+            raise NetlistError(f"xschem wrote no netlist for {schematic}")
+        check_netlist(cell, target.read_text())
+    except NetlistError:
+        target.unlink(missing_ok=True)
+        raise
     return target
 
 

@@ -1,0 +1,292 @@
+Design review
+=============
+
+Veralo's first customer is the front end of a fourth-order continuous-time
+sigma-delta modulator clocked at 125 MHz with an OSR of 25. It consists of a
+gain-boosted telescopic OTA on a 1.4 V supply, the first active-RC integrator
+with its NRZ DAC cell, and a capless LDO that makes the 1.4 V supply from
+1.8 V. Before any of it was designed, the architecture was worked through
+case by case at the worst corners, and every fault that could be shown with a
+number is listed below with the fix that the Veralo architecture now carries.
+
+So far only the layout primitives (via stack, multi-finger LVT MOS and closed
+p-tap guard ring) are being built. The loop model, the OTA, the integrator and
+the LDO do not exist yet, so most of the tests named here are not built. Each
+such row says so and gives the row in ``signoff/pending`` that stands for it.
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The loop model is read with wp, dt1 and dt2 at zero and time counted
+       in clock periods, using the coefficients of the Reconfigurable sigma
+       delta ADC paper, section 2 and Table 1. The polynomial then describes
+       five integrators. The sampled NRZ loop response starts at 36.4, 75.1
+       and 136.7, and a single-bit run of 16384 samples diverges at every
+       amplitude from 0.01 to 0.5 (SNR of -27 dB). No OTA or integrator
+       figure can be derived from it.
+     - high
+     - The time unit, wp, dt1 and dt2 become parameters of a search for a
+       bounded single-bit loop with an out-of-band NTF gain near 1.5. The
+       report gives the interpretation found, the search and the runs that
+       failed. If no interpretation is stable, the model synthesises its own
+       fourth-order CIFB loop with NRZ DACs and excess-delay compensation.
+     - Not built yet. Listed in ``signoff/pending`` as ``veralo:loop_model``. Its
+       tests must show a bounded run at the chosen interpretation, the
+       out-of-band gain, and the CT impulse response against its DT
+       equivalent at one point.
+   * - R2
+     - GBW at ss, 125 °C and 1.26 V. The OTA's own output capacitance is
+       about 0.3 pF, not the 0.15 pF first budgeted, because M5 is 200 to
+       800 um wide, and M3, the CMFB bypass (about 0.1 pF, which a
+       differential signal sees in full) and the wiring add to it. A gm1 of
+       2.87 mS into 1.3 pF reaches 350 to 365 MHz, and about 330 MHz when a
+       simple tail mirror loses 7 % of its current at a tail node of 0.25 V.
+     - high
+     - The sizing code budgets the output node from the real device sizes.
+       gm1 is sized for 3.2 mS at ss and 125 °C (about 200 uA per side on a
+       wide pair), and the current is found in the CMFB and bias branches.
+       The tail reference copies the tail's VDS, or the tail uses L of 1 um
+       or more.
+     - Not built yet. The OTA sign-off (spec:gbw at all 27 combinations) and
+       the comparison of the sizing prediction with the schematic ac bench at
+       tt stand in ``signoff/pending`` under ``ota:*``.
+   * - R3
+     - DC gain at tt. M1 and M7 sit at a VDS of about 0.15 V, so at L of
+       0.35 um ro1 is 5.6 kohm and ro7 is below 2 kohm. A half-circuit with
+       ideal 30 dB boosters, a 1 Mohm CMFB half-load and 1 pF reached 60.0 to
+       62.7 dB instead of the 69 dB first estimated. The 1 Mohm sense
+       resistor also drops to 0.68 of nominal at ff and 125 °C.
+     - high
+     - The sizing code computes the output resistance from ro at each
+       device's real VDS. Each booster must reach 40 dB or more, M5 and M7
+       use L of 0.5 to 1 um, and the CMFB sensing never loads an output below
+       2 Mohm at its lowest corner.
+     - Not built yet. The OTA sign-off (spec:dc_gain and spec:swing_gain) and
+       the sizing prediction against the schematic ac bench at tt, under
+       ``ota:*``.
+   * - R4
+     - RC spread. res_xhigh_po moves by about -2.5e-3 per kelvin on top of
+       its corners, so RC reaches 1.55 times nominal at ss and -40 °C with res
+       and cap high, and 0.59 at ff and 125 °C with both low. The range first
+       assumed was 0.75 to 1.28. The four integrators move together.
+     - high
+     - Every integrator gets a binary capacitor trim from 0.64 to 1.69 times
+       nominal C, the four integrators share one trim code, and the loop
+       model studies SNR over the whole range.
+     - Not built yet. The loop model's SNR test over the RC range
+       (``veralo:loop_model``) and spec:gain_error of the integrator sign-off
+       with its trim search (``integrator``). Note that ngspice 45 does not apply
+       this temperature coefficient at all (see S3 and the section below), so
+       the integrator sign-off alone cannot cover the temperature part.
+   * - R5
+     - R2 of 200 kohm or more gives C2 of 40 fF or less against an OTA input
+       capacitance of 0.14 to 0.26 pF. The second stage's feedback factor is
+       then 0.13 to 0.22 and its loop bandwidth 50 to 88 MHz, and the OTA
+       into 200 kohm still gives only about 52 dB.
+     - medium
+     - C2 must be at least five times the OTA input capacitance. The loop
+       model treats the in-circuit gain as integrator leakage and reports its
+       SNR cost. A remedy beyond a single-stage OTA is an architecture change
+       and gets its own review.
+     - Not built yet. The leakage study of the loop model
+       (``veralo:loop_model``) and the in-circuit gain printed by the integrator
+       bench (``integrator``). The R2 that the architecture derives from this
+       bound is wrong (S1).
+   * - R6
+     - input_pair_quarter at ss and 125 °C. The 5 MHz noise of one device
+       rises only from 3.48 to 4.37 nV/rtHz because it is thermal and gm/ID
+       falls from 16.9 to 12.7. The total goes from about 5.8 to 7.4 nV/rtHz,
+       still under 8, and the faults check would fail on that entry.
+     - high
+     - The entry stays. input_pair_quarter_gbw applies the same patch and
+       fails on GBW (gm1 falls by about 25 %, GBW near 300 MHz). If the noise
+       entry is not caught, it is listed in ``signoff/pending`` as a miss
+       with the figure reached. The design is never moved toward the noise
+       limit.
+     - Not built yet. Both fault entries of the OTA sign-off and a schematic
+       run of the patch at ss, 125 °C and 1.26 V, under ``ota:*``.
+   * - R7
+     - tail_halved and input_pair_quarter were planned as patches to the
+       generated sizes file. Without a build step nothing built changes and
+       the fault is missed. With a build that reruns sizing, the patch is
+       overwritten, or the comparison with the committed file stops the
+       build, which counts as a crash and not as a catch.
+     - medium
+     - Both faults are planted in the sizing code. Their build is
+       ``make views``, which regenerates sizes, netlists and layouts without
+       the comparison, and the comparison runs as a separate CI step.
+     - Not built yet. The fault entries tail_halved and input_pair_quarter
+       of the OTA sign-off (``ota:*``) and the CI step that compares the
+       committed sizes.
+   * - R8
+     - LDO at ss, -40 °C and 1.62 V in. The nvt pass device (W 200 um,
+       L 0.5 um, source at 1.4 V) needs a VGS of 0.115 to 0.131 V at 0.6 mA
+       in two runs with different finger splits, so its gate sits near
+       1.53 V and the error amplifier's output device keeps only about
+       90 mV. At L of 0.8 um it needs 0.26 to 0.41 V, which cannot be
+       reached. At ff and 125 °C it needs -0.08 to -0.19 V, so the gate must
+       cover 1.21 to 1.53 V.
+     - medium
+     - L stays at 0.5 um and a test holds it there. W is 400 um or more, and
+       the error amplifier's output device stays saturated with 60 mV or less
+       across it at ss and -40 °C.
+     - Not built yet. spec:output_voltage and spec:dropout of the LDO
+       sign-off (``ldo``) and the test on the pass device's L.
+   * - R9
+     - LDO load step from 20 uA to 0.6 mA in 1 ns. The follower's VGS rises
+       by 127 mV at ss and -40 °C, 163 mV at tt and 214 mV at ff and 125 °C.
+       The gate cannot move within the edge, so the output droops by nearly
+       as much, against a 50 mV row.
+     - medium
+     - The LDO study compares a push-pull drive of the pass gate, an output
+       MIM capacitor (about 24 pF for a 2 ns response) and a larger standing
+       load in current and area, and picks one.
+     - Not built yet. spec:load_step of the LDO sign-off (``ldo``).
+   * - R10
+     - CI time. Loading ``sky130.lib.spice`` costs 6.2 s of CPU per deck,
+       which over about 470 runs would take 24 minutes on two cores before
+       any analysis.
+     - none
+     - No fix is needed, because the premise does not hold. signoff's own runs include the model files directly
+       and took 0.23 s each on a small deck. The project's own ngspice runs
+       use the same pattern or run many analyses in one process.
+     - Not built yet. The CI time table is measured on the first extracted
+       OTA, and CI must finish within 60 minutes.
+
+Two more cases were worked and turned out not to be faults. The OTA's in-band
+noise is about 8.5 uVrms differential and almost all thermal, so flicker noise
+does not matter. The PMOS cascode node is outside the signal path and costs
+about 11 degrees of excess phase at unity gain.
+
+Cases from the second review of the plan
+----------------------------------------
+
+These three cases were found by reading the plan. S1 was checked by hand, and
+S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
+2026-12-19. The outcome column says whether the case held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 18 12 29 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule that the fix puts into the plan
+     - Status
+     - Run or hand calculation
+     - Outcome
+   * - S1
+     - The architecture asks for C2 of at least five times an OTA input
+       capacitance of 0.3 to 0.5 pF, which with k2 = 1 and Ts = 8 ns means
+       R2 = Ts/C2 of 5.3 to 3.2 kohm. It then puts R2 near 10 kohm, which
+       gives C2 = 0.8 pF, only 1.6 to 2.7 times the input capacitance. At
+       gm1 = 3.2 mS the in-circuit gain gm1 R2 of the corrected R2 is 17 to
+       10, not about 30.
+     - high
+     - R2 <= Ts/(5 k2 Cin). The loop model's leakage study runs with the gain
+       that results, and the choice between an output buffer and a rescaled
+       chain is made before sizing starts.
+     - Not built yet. Listed in ``signoff/pending`` as
+       ``veralo:review:r2_bound``.
+     - Hand calculation, no simulation. The leakage pole fs/(2 pi A) lies at
+       1.2 to 2.0 MHz for A of 17 to 10, inside the 2.5 MHz band. With
+       H = 1/(s Ts + 1/A) against the ideal 1/(s Ts), the phase error at
+       2.5 MHz is atan(1/(A 2 pi f Ts)) = 25.1 to 38.5 degrees and the gain
+       error is -0.86 to -2.13 dB. The integrator's stretch rows allow
+       ±5 degrees and ±0.5 dB, and ±5 degrees needs A of 91 or more. The
+       architecture's own 10 kohm (A = 32) already gives 14.0 degrees, and the
+       0.14 to 0.26 pF input capacitance of R5 (A of 37 to 20) gives 12.3 to
+       22.0 degrees.
+     - held
+   * - S2
+     - The DAC full-scale current is I = VFS/R, but nothing ties I to the
+       actual R. The trim sets RC with C alone, so if the DAC mirrors a fixed
+       reference, the input full scale I R follows R. The case takes R as
+       about 0.66 of nominal at ff and 125 °C, where the full scale falls with
+       it, and as about 1.40 times nominal at ss and -40 °C, where every DAC
+       step at the integrator output grows by 40 %.
+     - high
+     - The DAC current comes from a fixed voltage across a res_xhigh_po
+       resistor matched to R. The dac bench takes its ideal charge from VFS
+       and the actual R at each corner.
+     - Not built yet. Listed in ``signoff/pending`` as
+       ``veralo:review:dac_tracks_r``.
+     - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19, with
+       one sky130_fd_pr__res_xhigh_po_0p69 of L 20 um against
+       tt at 27 °C (63.09 kohm). R/Rnominal is 1.150 at ss and -40 °C with
+       res high and 0.850 at ff and 125 °C with res low, so a fixed DAC
+       current moves the full scale by +15 % and -15 % in simulation. With
+       the model card's temperature coefficient, applied by hand because
+       ngspice drops it, the ratios are 1.365 and 0.679, so +37 % and -32 %.
+     - partly held
+   * - S3
+     - A trim code found at tt and -40 °C, where R is about 1.2 times nominal,
+       brings RC to 1.0. If the code is held while the chip warms to 125 °C,
+       R falls to about 0.8 times nominal and RC to 0.67, outside the 0.8 to
+       1.2 range over which the loop stays stable (Reconfigurable sigma delta
+       ADC paper, section 3.4). The transfer bench searches a new code at
+       every temperature, so it hides this.
+     - high
+     - The trim code is derived from the RC product and updated before the
+       temperature has moved by more than a stated drift. The transfer bench
+       sets its code by that rule and also runs with a code held over that
+       drift.
+     - Not built yet. Listed in ``signoff/pending`` as
+       ``veralo:review:trim_drift``.
+     - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19,
+       gives at tt R/Rnominal of 1.000 at -40 °C and 0.9995 at
+       125 °C. A code held from -40 to 125 °C sees R change by a factor of
+       0.9996 at tt, ss and ff, so the simulator shows no drift at all. With
+       the model card's coefficient by hand, R is 1.177 at -40 °C and 0.784
+       at 125 °C, and a held code leaves RC at 0.666 (0.648 at ss, 0.685 at
+       ff). A code set at 27 °C already reaches 1.18 and 0.78 at the
+       temperature limits.
+     - held, by hand calculation
+
+Temperature coefficient of res_xhigh_po
+---------------------------------------
+
+The model card of sky130_fd_pr__res_xhigh_po gives its body
+tc1 = -1.47e-3 - 5e-7 Rs per kelvin and tc2 = 2.7e-6 per kelvin squared,
+referred to 25 °C, where Rs is the sheet resistance of the corner (1700, 2000
+or 2300 ohm). The body value depends on v(t1,t2), so ngspice 45 turns it into
+a behavioural resistor and ignores the model's tc1 and tc2. This is a known
+limitation, described in the SkyWater PDK issue "ngspice does not apply tc1,
+tc2 to resistors with equation for r". Only the two heads follow temperature,
+and they are about 0.3 % of a 20 um segment.
+
+The hand figures in S2 and S3 apply the card's coefficients to the body and
+the heads' own coefficients to the heads. Without the body coefficient the same
+calculation gives the ratios that the run printed to four digits.
+
+With the kit models as they are, every ngspice bench sees RC only from 0.742 to
+1.306 (1.150 times 1.136 at ss and -40 °C, 0.850 times 0.873 at ff and
+125 °C). With the card's coefficient the range is 0.593 to 1.551, which is the
+range that R4 sized the trim for. The cap_mim_m3_1 model has no temperature
+coefficient, so over temperature RC follows R alone. Of these cap ratios, 1.136
+was measured by the run on a 10 um by 10 um unit (206.0 fF at tt). The low
+ratio of 0.873 is a hand calculation from the kit's low MIM parameters
+(1.78 fF/um2 and an edge of 0.055 um), because the run does not read the low
+capacitance.
+
+Note that a bench which must show R moving with temperature, such as the
+integrator sign-off or the held-code test of S3, has to restore the body
+coefficient itself. Until it does, its results at -40 and 125 °C show the
+process corners only. No fix for this is in the plan yet, and no row in
+``signoff/pending`` stands for it.
+
+You can rerun the short simulation from the project root with
+``sed "s|\$PDK_ROOT|$PDK_ROOT|g" benches/review/rc_spread.sp | ngspice -b``. It
+includes only the kit's passive model files and finishes in well under a
+second.

@@ -1,0 +1,113 @@
+"""Kit layers and rules"""
+
+import shutil
+
+import pytest
+
+from veralo import tech
+
+# values from the SKY130 periphery rule tables, typed from the rule manual for comparison
+MANUAL = {
+    "poly.1a": 0.15, "poly.2": 0.21, "poly.7": 0.25, "poly.8": 0.13, "diff/tap.2": 0.42,
+    "diff/tap.3": 0.27, "licon.1": 0.17, "licon.2": 0.17, "licon.5a": 0.04, "licon.5c": 0.06,
+    "licon.7": 0.12, "licon.11": 0.055, "licon.14": 0.19, "li.1": 0.17, "li.3": 0.17, "li.5": 0.08,
+    "ct.1": 0.17, "ct.2": 0.19, "m1.1": 0.14, "m1.2": 0.14, "m1.4": 0.03, "m1.5": 0.06,
+    "via.1a": 0.15, "via.2": 0.17, "via.5a": 0.085, "m2.5": 0.085, "via2.1a": 0.2, "via2.2": 0.2,
+    "m3.1": 0.3, "m3.2": 0.3, "via3.1": 0.2, "via3.2": 0.2, "m4.3": 0.065, "m4.4a": 0.24,
+    "nwell.1": 0.84, "lvtn.1a": 0.38, "nsdm.1": 0.38, "psdm.2": 0.38,
+}
+
+
+def test_rules_match_manual():
+    kit = tech.load()
+    for name, value in MANUAL.items():
+        print(f"rule {name}: deck {kit.rule(name)} um, manual {value} um")
+        assert kit.rule(name) == pytest.approx(value, abs=1e-9)
+
+
+def test_layers():
+    kit = tech.load()
+    assert kit.layer("met1") == (68, 20)
+    assert kit.layer("met1.label") == (68, 5)
+    assert kit.layer("lvtn") == (125, 44)
+    assert kit.layer("tap") == (65, 44)
+
+
+def test_unknown_layer_and_rule():
+    kit = tech.load()
+    with pytest.raises(tech.KitError, match="met9"):
+        kit.layer("met9")
+    with pytest.raises(tech.KitError, match="m9.1"):
+        kit.rule("m9.1")
+
+
+def test_wrong_kit():
+    with pytest.raises(tech.KitError, match="nokit"):
+        tech.load("nokit")
+
+
+def test_kit_missing_under_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tech.load.cache_clear()
+    try:
+        with pytest.raises(tech.KitError, match="not installed"):
+            tech.load("sky130A")
+    finally:
+        tech.load.cache_clear()
+
+
+def test_no_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    tech.load.cache_clear()
+    try:
+        with pytest.raises(tech.KitError, match="PDK_ROOT"):
+            tech.load("sky130A")
+    finally:
+        tech.load.cache_clear()
+
+
+def copy_kit(tmp_path):
+    source = tech.kit_root("sky130A") / "libs.tech"
+    target = tmp_path / "sky130A" / "libs.tech"
+    for part in ("klayout/tech/sky130A.lyp", "klayout/drc/sky130A_mr.drc", "magic/sky130A.tech"):
+        (target / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / part, target / part)
+    return target
+
+
+def test_garbled_deck_fails(monkeypatch, tmp_path):
+    target = copy_kit(tmp_path)
+    deck = target / "klayout/drc/sky130A_mr.drc"
+    deck.write_text(deck.read_text().replace('output("difftap.3"', 'output("garbled"'))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tech.load.cache_clear()
+    try:
+        with pytest.raises(tech.KitError, match="difftap.3"):
+            tech.load("sky130A")
+    finally:
+        tech.load.cache_clear()
+
+
+def test_missing_magic_tech_fails(monkeypatch, tmp_path):
+    target = copy_kit(tmp_path)
+    (target / "magic/sky130A.tech").unlink()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tech.load.cache_clear()
+    try:
+        with pytest.raises(tech.KitError, match="sky130A.tech"):
+            tech.load("sky130A")
+    finally:
+        tech.load.cache_clear()
+
+
+def test_missing_layer_fails(monkeypatch, tmp_path):
+    target = copy_kit(tmp_path)
+    lyp = target / "klayout/tech/sky130A.lyp"
+    lyp.write_text(lyp.read_text().replace("lvtn.drawing - 125/44", "lvtx.drawing - 125/44"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    tech.load.cache_clear()
+    try:
+        with pytest.raises(tech.KitError, match="lvtn.drawing"):
+            tech.load("sky130A")
+    finally:
+        tech.load.cache_clear()
