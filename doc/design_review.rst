@@ -1,8 +1,8 @@
 Design review
 =============
 
-Veralo's first customer is the front end of a fourth-order continuous-time
-sigma-delta modulator clocked at 125 MHz with an OSR of 25. It consists of a
+The first design built with Veralo is the front end of a fourth-order
+continuous-time sigma-delta modulator clocked at 125 MHz with an OSR of 25. It consists of a
 gain-boosted telescopic OTA on a 1.4 V supply, the first active-RC integrator
 with its NRZ DAC cell, and a capless LDO that makes the 1.4 V supply from
 1.8 V. Before any of it was designed, the architecture was worked through
@@ -12,7 +12,8 @@ number is listed below with the fix that the Veralo architecture now carries.
 So far only the layout primitives (via stack, multi-finger LVT MOS and closed
 p-tap guard ring) are being built. The loop model, the OTA, the integrator and
 the LDO do not exist yet, so most of the tests named here are not built. Each
-such row says so and gives the row in ``signoff/pending`` that stands for it.
+such row says so and, where one exists, names its entry in
+``signoff/pending``.
 
 Findings on the architecture
 ----------------------------
@@ -40,8 +41,8 @@ Findings on the architecture
        report gives the interpretation found, the search and the runs that
        failed. If no interpretation is stable, the model synthesises its own
        fourth-order CIFB loop with NRZ DACs and excess-delay compensation.
-     - Not built yet. Listed in ``signoff/pending`` as ``veralo:loop_model``. Its
-       tests must show a bounded run at the chosen interpretation, the
+     - Not built yet. Listed in ``signoff/pending`` as
+       ``veralo:loop_model``. Its tests must show a bounded run at the chosen interpretation, the
        out-of-band gain, and the CT impulse response against its DT
        equivalent at one point.
    * - R2
@@ -157,8 +158,9 @@ Findings on the architecture
        which over about 470 runs would take 24 minutes on two cores before
        any analysis.
      - none
-     - No fix is needed, because the premise does not hold. signoff's own runs include the model files directly
-       and took 0.23 s each on a small deck. The project's own ngspice runs
+     - No fix is needed, because the premise does not hold. signoff's own
+       runs include the model files directly and took 0.23 s each on a small
+       deck. The project's own ngspice runs
        use the same pattern or run many analyses in one process.
      - Not built yet. The CI time table is measured on the first extracted
        OTA, and CI must finish within 60 minutes.
