@@ -2,12 +2,13 @@ Design review
 =============
 
 The first design built with Veralo is the front end of a fourth-order
-continuous-time sigma-delta modulator clocked at 125 MHz with an OSR of 25. It consists of a
-gain-boosted telescopic OTA on a 1.4 V supply, the first active-RC integrator
-with its NRZ DAC cell, and a capless LDO that makes the 1.4 V supply from
-1.8 V. Before any of it was designed, the architecture was worked through
-case by case at the worst corners, and every fault that could be shown with a
-number is listed below with the fix that the Veralo architecture now carries.
+continuous-time sigma-delta modulator clocked at 125 MHz with an OSR of 25. It
+consists of a gain-boosted telescopic OTA on a 1.4 V supply, the first
+active-RC integrator with its NRZ DAC cell, and a capless LDO that makes the
+1.4 V supply from 1.8 V. Before any of it was designed, the architecture was
+worked through case by case at the worst corners, and every fault that could be
+shown with a number is listed below with the fix that the Veralo architecture
+now carries.
 
 So far only the layout primitives (via stack, multi-finger LVT MOS and closed
 p-tap guard ring) are being built. The loop model, the OTA, the integrator and
@@ -41,10 +42,10 @@ Findings on the architecture
        report gives the interpretation found, the search and the runs that
        failed. If no interpretation is stable, the model synthesises its own
        fourth-order CIFB loop with NRZ DACs and excess-delay compensation.
-     - Not built yet. Listed in ``signoff/pending`` as
-       ``veralo:loop_model``. Its tests must show a bounded run at the chosen interpretation, the
-       out-of-band gain, and the CT impulse response against its DT
-       equivalent at one point.
+     - Not built yet. Listed in ``signoff/pending`` as ``veralo:loop_model``.
+       Its tests must show a bounded run at the chosen interpretation, the
+       out-of-band gain, and the CT impulse response against its DT equivalent
+       at one point.
    * - R2
      - GBW at ss, 125 °C and 1.26 V. The OTA's own output capacitance is
        about 0.3 pF, not the 0.15 pF first budgeted, because M5 is 200 to
@@ -58,9 +59,9 @@ Findings on the architecture
        wide pair), and the current is found in the CMFB and bias branches.
        The tail reference copies the tail's VDS, or the tail uses L of 1 um
        or more.
-     - Not built yet. The OTA sign-off (spec:gbw at all 27 combinations) and
-       the comparison of the sizing prediction with the schematic ac bench at
-       tt stand in ``signoff/pending`` under ``ota:*``.
+     - Not built yet. spec:gbw of the OTA sign-off at all 27 combinations
+       (``veralo:ota:gbw``) and the sizing prediction compared with the
+       schematic ac bench at tt (``veralo:ota:sizing``).
    * - R3
      - DC gain at tt. M1 and M7 sit at a VDS of about 0.15 V, so at L of
        0.35 um ro1 is 5.6 kohm and ro7 is below 2 kohm. A half-circuit with
@@ -72,9 +73,10 @@ Findings on the architecture
        device's real VDS. Each booster must reach 40 dB or more, M5 and M7
        use L of 0.5 to 1 um, and the CMFB sensing never loads an output below
        2 Mohm at its lowest corner.
-     - Not built yet. The OTA sign-off (spec:dc_gain and spec:swing_gain) and
-       the sizing prediction against the schematic ac bench at tt, under
-       ``ota:*``.
+     - Not built yet. spec:dc_gain and spec:swing_gain of the OTA sign-off
+       (``veralo:ota:dc_gain``, ``veralo:ota:swing_gain``) and the sizing
+       prediction against the schematic ac bench at tt
+       (``veralo:ota:sizing``).
    * - R4
      - RC spread. res_xhigh_po moves by about -2.5e-3 per kelvin on top of
        its corners, so RC reaches 1.55 times nominal at ss and -40 °C with res
@@ -86,9 +88,10 @@ Findings on the architecture
        model studies SNR over the whole range.
      - Not built yet. The loop model's SNR test over the RC range
        (``veralo:loop_model``) and spec:gain_error of the integrator sign-off
-       with its trim search (``integrator``). Note that ngspice 45 does not apply
-       this temperature coefficient at all (see S3 and the section below), so
-       the integrator sign-off alone cannot cover the temperature part.
+       with its trim search (``veralo:integrator:gain_error``). Note that
+       ngspice 45 does not apply this temperature coefficient at all (see S3
+       and the section below), so the integrator sign-off alone cannot cover
+       the temperature part.
    * - R5
      - R2 of 200 kohm or more gives C2 of 40 fF or less against an OTA input
        capacitance of 0.14 to 0.26 pF. The second stage's feedback factor is
@@ -100,9 +103,9 @@ Findings on the architecture
        SNR cost. A remedy beyond a single-stage OTA is an architecture change
        and gets its own review.
      - Not built yet. The leakage study of the loop model
-       (``veralo:loop_model``) and the in-circuit gain printed by the integrator
-       bench (``integrator``). The R2 that the architecture derives from this
-       bound is wrong (S1).
+       (``veralo:loop_model``) and the in-circuit gain printed by the
+       integrator bench (``veralo:integrator``). The R2 that the architecture
+       derives from this bound is wrong (S1).
    * - R6
      - input_pair_quarter at ss and 125 °C. The 5 MHz noise of one device
        rises only from 3.48 to 4.37 nV/rtHz because it is thermal and gm/ID
@@ -114,8 +117,10 @@ Findings on the architecture
        entry is not caught, it is listed in ``signoff/pending`` as a miss
        with the figure reached. The design is never moved toward the noise
        limit.
-     - Not built yet. Both fault entries of the OTA sign-off and a schematic
-       run of the patch at ss, 125 °C and 1.26 V, under ``ota:*``.
+     - Not built yet. Both fault entries of the OTA sign-off
+       (``veralo:ota:fault:input_pair_quarter``,
+       ``veralo:ota:fault:input_pair_quarter_gbw``) and a schematic run of the
+       patch at ss, 125 °C and 1.26 V.
    * - R7
      - tail_halved and input_pair_quarter were planned as patches to the
        generated sizes file. Without a build step nothing built changes and
@@ -126,9 +131,10 @@ Findings on the architecture
      - Both faults are planted in the sizing code. Their build is
        ``make views``, which regenerates sizes, netlists and layouts without
        the comparison, and the comparison runs as a separate CI step.
-     - Not built yet. The fault entries tail_halved and input_pair_quarter
-       of the OTA sign-off (``ota:*``) and the CI step that compares the
-       committed sizes.
+     - Not built yet. The fault entries of the OTA sign-off
+       (``veralo:ota:fault:tail_halved``,
+       ``veralo:ota:fault:input_pair_quarter``) and the CI step that compares
+       the committed sizes (``veralo:ota:sizing``).
    * - R8
      - LDO at ss, -40 °C and 1.62 V in. The nvt pass device (W 200 um,
        L 0.5 um, source at 1.4 V) needs a VGS of 0.115 to 0.131 V at 0.6 mA
@@ -142,7 +148,8 @@ Findings on the architecture
        the error amplifier's output device stays saturated with 60 mV or less
        across it at ss and -40 °C.
      - Not built yet. spec:output_voltage and spec:dropout of the LDO
-       sign-off (``ldo``) and the test on the pass device's L.
+       sign-off (``veralo:ldo:output_voltage``, ``veralo:ldo:dropout``) and
+       the test on the pass device's L (``veralo:ldo``).
    * - R9
      - LDO load step from 20 uA to 0.6 mA in 1 ns. The follower's VGS rises
        by 127 mV at ss and -40 °C, 163 mV at tt and 214 mV at ff and 125 °C.
@@ -152,7 +159,8 @@ Findings on the architecture
      - The LDO study compares a push-pull drive of the pass gate, an output
        MIM capacitor (about 24 pF for a 2 ns response) and a larger standing
        load in current and area, and picks one.
-     - Not built yet. spec:load_step of the LDO sign-off (``ldo``).
+     - Not built yet. spec:load_step of the LDO sign-off
+       (``veralo:ldo:load_step``).
    * - R10
      - CI time. Loading ``sky130.lib.spice`` costs 6.2 s of CPU per deck,
        which over about 470 runs would take 24 minutes on two cores before
@@ -162,8 +170,8 @@ Findings on the architecture
        runs include the model files directly and took 0.23 s each on a small
        deck. The project's own ngspice runs
        use the same pattern or run many analyses in one process.
-     - Not built yet. The CI time table is measured on the first extracted
-       OTA, and CI must finish within 60 minutes.
+     - Not built yet. CI time is measured on the first extracted OTA
+       (``veralo:ci_time:ota``), and CI must finish within 60 minutes.
 
 Two more cases were worked and turned out not to be faults. The OTA's in-band
 noise is about 8.5 uVrms differential and almost all thermal, so flicker noise
@@ -196,20 +204,21 @@ S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
        gm1 = 3.2 mS the in-circuit gain gm1 R2 of the corrected R2 is 17 to
        10, not about 30.
      - high
-     - R2 <= Ts/(5 k2 Cin). The loop model's leakage study runs with the gain
-       that results, and the choice between an output buffer and a rescaled
+     - ``R2 <= Ts/(5 k2 Cin)``. The loop model's leakage study runs with the
+       gain that results, and the choice between an output buffer and a rescaled
        chain is made before sizing starts.
      - Not built yet. Listed in ``signoff/pending`` as
        ``veralo:review:r2_bound``.
-     - Hand calculation, no simulation. The leakage pole fs/(2 pi A) lies at
-       1.2 to 2.0 MHz for A of 17 to 10, inside the 2.5 MHz band. With
-       H = 1/(s Ts + 1/A) against the ideal 1/(s Ts), the phase error at
-       2.5 MHz is atan(1/(A 2 pi f Ts)) = 25.1 to 38.5 degrees and the gain
-       error is -0.86 to -2.13 dB. The integrator's stretch rows allow
-       ±5 degrees and ±0.5 dB, and ±5 degrees needs A of 91 or more. The
-       architecture's own 10 kohm (A = 32) already gives 14.0 degrees, and the
-       0.14 to 0.26 pF input capacitance of R5 (A of 37 to 20) gives 12.3 to
-       22.0 degrees.
+     - Hand calculation, no simulation. The leakage pole ``fs/(2 pi A)``
+       lies at 1.2 to 2.0 MHz for A of 17 to 10, inside the 2.5 MHz band.
+       With ``H = 1/(s Ts + 1/A)`` against the ideal ``1/(s Ts)``, the phase
+       error at 2.5 MHz is ``atan(1/(A 2 pi f Ts))``, which gives 25.1 to
+       38.5 degrees, and the gain error is -0.86 to -2.13 dB. The
+       integrator's stretch rows allow ±5 degrees
+       (``veralo:integrator:phase_error``) and ±0.5 dB, and ±5 degrees needs
+       A of 91 or more. The architecture's own 10 kohm (A = 32) already gives
+       14.0 degrees, and the 0.14 to 0.26 pF input capacitance of R5 (A of 37
+       to 20) gives 12.3 to 22.0 degrees.
      - held
    * - S2
      - The DAC full-scale current is I = VFS/R, but nothing ties I to the
@@ -225,12 +234,12 @@ S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
      - Not built yet. Listed in ``signoff/pending`` as
        ``veralo:review:dac_tracks_r``.
      - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19, with
-       one sky130_fd_pr__res_xhigh_po_0p69 of L 20 um against
-       tt at 27 °C (63.09 kohm). R/Rnominal is 1.150 at ss and -40 °C with
-       res high and 0.850 at ff and 125 °C with res low, so a fixed DAC
-       current moves the full scale by +15 % and -15 % in simulation. With
-       the model card's temperature coefficient, applied by hand because
-       ngspice drops it, the ratios are 1.365 and 0.679, so +37 % and -32 %.
+       one sky130_fd_pr__res_xhigh_po_0p69 of L 20 um against tt at 27 °C
+       (63.09 kohm). R/Rnominal is 1.150 at ss and -40 °C with res high and
+       0.850 at ff and 125 °C with res low, so a fixed DAC current moves the
+       full scale by +15 % and -15 % in simulation. With the model card's
+       temperature coefficient, applied by hand because ngspice drops it, the
+       ratios are 1.365 and 0.679, so +37 % and -32 %.
      - partly held
    * - S3
      - A trim code found at tt and -40 °C, where R is about 1.2 times nominal,
@@ -247,13 +256,12 @@ S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
      - Not built yet. Listed in ``signoff/pending`` as
        ``veralo:review:trim_drift``.
      - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19,
-       gives at tt R/Rnominal of 1.000 at -40 °C and 0.9995 at
-       125 °C. A code held from -40 to 125 °C sees R change by a factor of
-       0.9996 at tt, ss and ff, so the simulator shows no drift at all. With
-       the model card's coefficient by hand, R is 1.177 at -40 °C and 0.784
-       at 125 °C, and a held code leaves RC at 0.666 (0.648 at ss, 0.685 at
-       ff). A code set at 27 °C already reaches 1.18 and 0.78 at the
-       temperature limits.
+       gives at tt R/Rnominal of 1.000 at -40 °C and 0.9995 at 125 °C. A code
+       held from -40 to 125 °C sees R change by a factor of 0.9996 at tt, ss
+       and ff, so the simulator shows no drift at all. With the model card's
+       coefficient by hand, R is 1.177 at -40 °C and 0.784 at 125 °C, and a
+       held code leaves RC at 0.666 (0.648 at ss, 0.685 at ff). A code set at
+       27 °C already reaches 1.18 and 0.78 at the temperature limits.
      - held, by hand calculation
 
 Temperature coefficient of res_xhigh_po
@@ -274,7 +282,7 @@ calculation gives the ratios that the run printed to four digits.
 
 With the kit models as they are, every ngspice bench sees RC only from 0.742 to
 1.306 (1.150 times 1.136 at ss and -40 °C, 0.850 times 0.873 at ff and
-125 °C). With the card's coefficient the range is 0.593 to 1.551, which is the
+125 °C). With the card's coefficient the range is 0.593 to 1.550, which is the
 range that R4 sized the trim for. The cap_mim_m3_1 model has no temperature
 coefficient, so over temperature RC follows R alone. Of these cap ratios, 1.136
 was measured by the run on a 10 um by 10 um unit (206.0 fF at tt). The low
@@ -285,8 +293,8 @@ capacitance.
 Note that a bench which must show R moving with temperature, such as the
 integrator sign-off or the held-code test of S3, has to restore the body
 coefficient itself. Until it does, its results at -40 and 125 °C show the
-process corners only. No fix for this is in the plan yet, and no row in
-``signoff/pending`` stands for it.
+process corners only. No fix for this is in the plan yet. It is listed in ``signoff/pending`` as
+``veralo:review:res_tc``.
 
 You can rerun the short simulation from the project root with
 ``sed "s|\$PDK_ROOT|$PDK_ROOT|g" benches/review/rc_spread.sp | ngspice -b``. It

@@ -56,11 +56,48 @@ def nmos_ring(layout):
     return top
 
 
+def nmos_stacks(layout):
+    top = layout.create_cell("nmos_stacks")
+    device = lay.mos(layout, "n", width=1.0, length=0.35, fingers=2, name="nmos_stacks_mos")
+    paint = lay.Painter(layout, top)
+    terminals = lay.place(top, device)
+    box = device.box()
+
+    # drain to met2 on the right, source to met4 on the right, gate to met3 on the left
+    routes = (("d", "met2", box.right + 500), ("s", "met4", box.right + 500), ("g", "met3", box.left - 1500))
+    for port, metal, x in routes:
+        strap = terminals.pop(port)[0][1]
+        stack = lay.via_stack(layout, "met1", metal, 1.0, 1.0, name=f"nmos_stacks_{port}_via")
+        y = strap.top - stack.box().height() if port != "s" else strap.bottom
+        placed = lay.place(top, stack, x, y)["top"][0][1]
+        paint.box("met1", min(strap.right, x) - 10, strap.bottom, max(strap.left, x + 1000) + 10, strap.top)
+        paint.label(metal, port, placed)
+    label_ports(paint, terminals)
+    return top
+
+
+def nmos_l1_f8(layout):
+    top = layout.create_cell("nmos_l1_f8")
+    device = lay.mos(layout, "n", width=5.0, length=1.0, fingers=8, name="nmos_l1_f8_mos")
+    label_ports(lay.Painter(layout, top), lay.place(top, device))
+    return top
+
+
+def pmos_l05_f8(layout):
+    top = layout.create_cell("pmos_l05_f8")
+    device = lay.mos(layout, "p", width=4.0, length=0.5, fingers=8, name="pmos_l05_f8_mos")
+    label_ports(lay.Painter(layout, top), lay.place(top, device))
+    return top
+
+
 CELLS = {
     "stack_li_m4": stack_li_m4,
     "nmos_f4": nmos_f4,
     "pmos_f3": pmos_f3,
     "nmos_ring": nmos_ring,
+    "nmos_stacks": nmos_stacks,
+    "nmos_l1_f8": nmos_l1_f8,
+    "pmos_l05_f8": pmos_l05_f8,
 }
 
 
