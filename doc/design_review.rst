@@ -181,8 +181,9 @@ about 11 degrees of excess phase at unity gain.
 Cases from the second review of the plan
 ----------------------------------------
 
-These three cases were found by reading the plan. S1 was checked by hand, and
-S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
+These three cases were found by reading the plan. S1 was checked by hand and
+with the short run ``benches/review/leaky_integrator.sp``, and S2 and S3 with
+the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
 2026-12-19. The outcome column says whether the case held.
 
 .. list-table::
@@ -209,7 +210,10 @@ S2 and S3 with the short run ``benches/review/rc_spread.sp`` on ngspice 45 on
        chain is made before sizing starts.
      - Not built yet. Listed in ``signoff/pending`` as
        ``veralo:review:r2_bound``.
-     - Hand calculation, no simulation. The leakage pole ``fs/(2 pi A)``
+     - Hand calculation, repeated by ``benches/review/leaky_integrator.sp``
+       (a unit current into Ts farads beside A ohms), which printed 38.5,
+       25.1, 14.0 and 5.0 degrees and -2.13, -0.86, -0.26 and -0.03 dB for A
+       of 10, 17, 32 and 91. The leakage pole ``fs/(2 pi A)``
        lies at 1.2 to 2.0 MHz for A of 17 to 10, inside the 2.5 MHz band.
        With ``H = 1/(s Ts + 1/A)`` against the ideal ``1/(s Ts)``, the phase
        error at 2.5 MHz is ``atan(1/(A 2 pi f Ts))``, which gives 25.1 to
