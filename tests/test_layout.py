@@ -130,6 +130,11 @@ def test_mos_without_tap(layout):
     assert region(drawn, "tap").is_empty()
 
 
+def test_pmos_needs_its_tap(layout):
+    with pytest.raises(lay.LayoutError, match="nwell.4"):
+        lay.mos(layout, "p", 1.0, 0.35, 2, tap=False)
+
+
 def test_pmos_well_encloses_diffusion_and_tap(layout):
     drawn = lay.mos(layout, "p", 1.0, 0.35, 2)
     well = region(drawn, "nwell")

@@ -7,10 +7,10 @@ import klayout.db as kdb
 from veralo import layout as lay
 
 
-def label_ports(paint, terminals, names=None):
+def label_ports(paint, terminals):
     for port, shapes in terminals.items():
         metal, box = shapes[0]
-        paint.label(metal, (names or {}).get(port, port), box)
+        paint.label(metal, port, box)
 
 
 def stack_li_m4(layout):

@@ -19,6 +19,9 @@ CUTS = {
     "met3": ("via3", "via3.1", "via3.2", "via3.5", "m4.3"),
 }
 
+# kit layer names of each metal, for pins and labels
+METAL_LAYER_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+
 # width and area rules of each metal
 METAL_RULES = {
     "li": ("li.1", "li.6"),
@@ -85,9 +88,6 @@ class Painter:
         centre = box.center()
         self.cell.shapes(self.index(f"{METAL_LAYER_NAMES[metal]}.label")).insert(
             kdb.Text(text, kdb.Trans(centre.x, centre.y)))
-
-
-METAL_LAYER_NAMES = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 
 
 def new_cell(layout, name):
@@ -159,41 +159,35 @@ def via_stack(layout, bottom, top, width, height, name=None, kit="sky130A"):
     return Drawn(cell, {"bottom": [(bottom, box)], "top": [(top, box)]})
 
 
-def contact_strip(paint, x0, y0, x1, y1, cut="licon", size_rule="licon.1", space_rule="licon.2",
-                  end_enclosure=0, side_enclosure=0):
-    """Cuts along a strip, placed along its longer side."""
+def contact_strip(paint, box, cut, size_rule, space_rule, end_enclosure):
+    """One row of cuts along the longer side of a box, centred across it."""
     size, space = paint.rule(size_rule), paint.rule(space_rule)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    if horizontal:
-        along = cut_array(x1 - x0, size, space, end_enclosure)
-        across = cut_array(y1 - y0, size, space, side_enclosure)[:1]
-        centre = y0 + snap((y1 - y0 - size) / 2)
-        cuts = [(x0 + a, centre) for a in along] if across else []
-    else:
-        along = cut_array(y1 - y0, size, space, end_enclosure)
-        across = cut_array(x1 - x0, size, space, side_enclosure)[:1]
-        centre = x0 + snap((x1 - x0 - size) / 2)
-        cuts = [(centre, y0 + a) for a in along] if across else []
-    for x, y in cuts:
-        paint.box(cut, x, y, x + size, y + size)
-    return cuts
+    horizontal = box.width() >= box.height()
+    span, across = (box.width(), box.height()) if horizontal else (box.height(), box.width())
+    if across < size:
+        raise LayoutError(f"a {across / 1000} um strip is too narrow for {cut} ({size_rule}, {size / 1000} um)")
+    offset = snap((across - size) / 2)
+    for a in cut_array(span, size, space, end_enclosure):
+        if horizontal:
+            paint.box(cut, box.left + a, box.bottom + offset, box.left + a + size, box.bottom + offset + size)
+        else:
+            paint.box(cut, box.left + offset, box.bottom + a, box.left + offset + size, box.bottom + a + size)
 
 
-def tap_strip(paint, kind, x0, x1, yc, well=None):
-    """Body tap along x centred at yc, contacted up to met1; returns its met1 box."""
+def tap_strip(paint, kind, x0, x1, yc):
+    """Body tap along x centred at yc, contacted up to met1; returns the tap and its met1."""
     licon = paint.rule("licon.1")
     tap_height = licon + 2 * paint.rule("licon.7")
     tap = paint.box("tap", x0, yc - tap_height // 2, x1, yc + tap_height // 2)
     implant = "psdm" if kind == "n" else "nsdm"
     grow = paint.rule(f"{implant}.enclosure")
     paint.box(implant, tap.left - grow, tap.bottom - grow, tap.right + grow, tap.top + grow)
-    contact_strip(paint, tap.left, tap.bottom, tap.right, tap.top, end_enclosure=paint.rule("licon.7"))
+    contact_strip(paint, tap, "licon", "licon.1", "licon.2", paint.rule("licon.7"))
     paint.box("li", tap.left, tap.bottom, tap.right, tap.top)
     mcon = paint.rule("ct.1")
     metal_height = mcon + 2 * paint.rule("m1.5")
     metal = paint.box("met1", tap.left, yc - metal_height // 2, tap.right, yc + metal_height // 2)
-    contact_strip(paint, metal.left, metal.bottom, metal.right, metal.top, cut="mcon",
-                  size_rule="ct.1", space_rule="ct.2", end_enclosure=paint.rule("m1.5"))
+    contact_strip(paint, metal, "mcon", "ct.1", "ct.2", paint.rule("m1.5"))
     return tap, metal
 
 
@@ -207,6 +201,8 @@ def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"
     if length < MIN_LENGTH_UM - 1e-9:
         raise LayoutError(f"length = {length} um is under {MIN_LENGTH_UM} um, the shortest L of the "
                           f"LVT devices (poly.1b for pfet_01v8_lvt, the project's rule for both)")
+    if kind == "p" and not tap:
+        raise LayoutError("tap = False would leave the PMOS n-well without a contacted n-tap (nwell.4)")
     if width < kit_tech.rule("diff/tap.2") - 1e-9:
         raise LayoutError(f"width = {width} um is under the transistor width rule "
                           f"(diff/tap.2, {kit_tech.rule('diff/tap.2')} um)")
@@ -310,9 +306,8 @@ def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"
     if kind == "p":
         well = paint.rule("diff/tap.8")
         bbox = cell.bbox()
-        low = tap_box.bottom - paint.rule("diff/tap.10") if tap else -well
-        paint.box("nwell", min(left, -well) - well, low, max(right, diff_length + well) + well,
-                  max(w + well, bbox.top))
+        paint.box("nwell", min(left, -well) - well, tap_box.bottom - paint.rule("diff/tap.10"),
+                  max(right, diff_length + well) + well, max(w + well, bbox.top))
     return Drawn(cell, terminals)
 
 
