@@ -205,3 +205,18 @@ def test_ring_limits(layout):
         lay.guard_ring(layout, (0.0, 0.0, 0.0, 2.0))
     with pytest.raises(tech.KitError, match="nokit"):
         lay.guard_ring(layout, box, kit="nokit")
+
+
+@pytest.mark.parametrize("below,above", [(0.09, 0.065), (0.065, 0.09)])
+def test_stack_takes_larger_enclosure(layout, monkeypatch, below, above):
+    kit = tech.load()
+    changed = tech.Tech(kit=kit.kit, root=kit.root, layers=dict(kit.layers),
+                        rules=dict(kit.rules, **{"via3.5": below, "m4.3": above}))
+    monkeypatch.setattr(lay.techmod, "load", lambda name="sky130A": changed)
+    # 1.15 um holds three cuts with 65 nm enclosure but only two with 90 nm
+    drawn = lay.via_stack(layout, "met3", "met4", 1.15, 1.15)
+    cuts = region(drawn, "via3")
+    edge = min(cuts.bbox().left, cuts.bbox().bottom, 1150 - cuts.bbox().right, 1150 - cuts.bbox().top)
+    print(f"via3.5 {below} um, m4.3 {above} um: nearest via3 edge {edge} nm from the stack edge")
+    assert edge >= 90
+    assert cuts.count() == 4
