@@ -46,24 +46,17 @@ def test_wrong_kit():
         tech.load("nokit")
 
 
-def test_kit_missing_under_root(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    tech.load.cache_clear()
-    try:
-        with pytest.raises(tech.KitError, match="not installed"):
-            tech.load("sky130A")
-    finally:
+@pytest.fixture
+def kit_at(monkeypatch):
+    """Point PDK_ROOT somewhere else (or nowhere) for one test, with a fresh kit cache."""
+    def point(root):
+        if root is None:
+            monkeypatch.delenv("PDK_ROOT", raising=False)
+        else:
+            monkeypatch.setenv("PDK_ROOT", str(root))
         tech.load.cache_clear()
-
-
-def test_no_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
+    yield point
     tech.load.cache_clear()
-    try:
-        with pytest.raises(tech.KitError, match="PDK_ROOT"):
-            tech.load("sky130A")
-    finally:
-        tech.load.cache_clear()
 
 
 def copy_kit(tmp_path):
@@ -75,39 +68,43 @@ def copy_kit(tmp_path):
     return target
 
 
-def test_garbled_deck_fails(monkeypatch, tmp_path):
+def test_kit_missing_under_root(kit_at, tmp_path):
+    kit_at(tmp_path)
+    with pytest.raises(tech.KitError, match="not installed"):
+        tech.load("sky130A")
+
+
+def test_no_pdk_root(kit_at):
+    kit_at(None)
+    with pytest.raises(tech.KitError, match="PDK_ROOT"):
+        tech.load("sky130A")
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+@pytest.mark.parametrize("part,old,new,message", [
+    ("klayout/drc/sky130A_mr.drc", 'output("difftap.3"', 'output("garbled"', "difftap.3"),
+    ("magic/sky130A.tech", '(licon.11)"', '(garbled)"', "licon.11"),
+    ("magic/sky130A.tech", "\ndrc\n", "\ndrx\n", "no drc section"),
+    ("klayout/tech/sky130A.lyp", "lvtn.drawing - 125/44", "lvtx.drawing - 125/44", "lvtn.drawing"),
+])
+def test_garbled_kit_file_fails(kit_at, tmp_path, part, old, new, message):
     target = copy_kit(tmp_path)
-    deck = target / "klayout/drc/sky130A_mr.drc"
-    deck.write_text(deck.read_text().replace('output("difftap.3"', 'output("garbled"'))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    tech.load.cache_clear()
-    try:
-        with pytest.raises(tech.KitError, match="difftap.3"):
-            tech.load("sky130A")
-    finally:
-        tech.load.cache_clear()
+    edit(target / part, old, new)
+    kit_at(tmp_path)
+    with pytest.raises(tech.KitError, match=message) as error:
+        tech.load("sky130A")
+    print(f"{part} garbled: {error.value}")
 
 
-def test_missing_magic_tech_fails(monkeypatch, tmp_path):
+@pytest.mark.parametrize("part", ["klayout/tech/sky130A.lyp", "klayout/drc/sky130A_mr.drc", "magic/sky130A.tech"])
+def test_missing_kit_file_fails(kit_at, tmp_path, part):
     target = copy_kit(tmp_path)
-    (target / "magic/sky130A.tech").unlink()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    tech.load.cache_clear()
-    try:
-        with pytest.raises(tech.KitError, match="sky130A.tech"):
-            tech.load("sky130A")
-    finally:
-        tech.load.cache_clear()
-
-
-def test_missing_layer_fails(monkeypatch, tmp_path):
-    target = copy_kit(tmp_path)
-    lyp = target / "klayout/tech/sky130A.lyp"
-    lyp.write_text(lyp.read_text().replace("lvtn.drawing - 125/44", "lvtx.drawing - 125/44"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    tech.load.cache_clear()
-    try:
-        with pytest.raises(tech.KitError, match="lvtn.drawing"):
-            tech.load("sky130A")
-    finally:
-        tech.load.cache_clear()
+    (target / part).unlink()
+    kit_at(tmp_path)
+    with pytest.raises(tech.KitError, match=part.split("/")[-1]):
+        tech.load("sky130A")
