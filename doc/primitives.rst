@@ -117,7 +117,7 @@ layout, and ``make views`` writes ``build/gds/CELL.gds`` and
    * - ``stack_li_m4``
      - NMOS, 2 fingers of 1 x 0.35 um, drain brought to met4 through a
        1 x 1 um li to met4 stack
-     - 11.69
+     - 11.72
      - not measured
    * - ``nmos_f4``
      - NMOS, 4 fingers of 1 x 0.35 um, p-tap
@@ -157,11 +157,14 @@ Sign-off
 deck and Magic's full rules), LVS and extraction at the three corners of the
 specification. Its bench ``benches/primitives/mos_dc.sp`` biases each extracted
 MOS at VGS = VDS/2 beside a kit device of the drawn size and prints the ratio of
-their drain currents. The project's own rows hold that ratio between 0.9 and
-1.02: a lost finger, a wrong L or a broken strap moves it out, while the
-resistance of the contacts and straps stays inside. That resistance costs 1.6 to
-4.6 % of the current at ff and -40 °C, where the current is highest, so a
-matched pair must keep its two halves' straps alike.
+their drain currents. The project's own rows hold that ratio between 0.98 and
+1.02, so that a lost finger, a wrong L or a broken strap moves it out. The
+resistance of the contacts and straps costs 1.6 to 4.6 % of the current at ff
+and -40 °C, where the current is highest, so four of the five rows are unmet
+and stand in ``signoff/pending`` with their figures, and the run ends in
+``SIGNOFF OPEN``. Only ``nmos_ring`` (0.984) meets its row. No remedy has been
+tried yet. Note that a matched pair must keep its two halves' straps alike,
+because this loss is systematic.
 
 The fault ``ring_spacing_cut`` (``tests/faults/ring_spacing_cut.patch``) draws
 the guard ring 0.2 um inside the spacing it was given. Its build is
