@@ -2,11 +2,11 @@
 
 VENV := .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-RUN := PYTHONPATH=$(CURDIR) $(PYTHON)
+RUN := PYTHONPATH=$(CURDIR) OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending clean
+.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending doc clean
 
 all: venv views signoff
 
@@ -38,6 +38,11 @@ test: venv views
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Rerun the loop model and rewrite design/loop.toml, doc/loop_results.rst and doc/loop/*.png
+doc: venv
+	$(VENV)/bin/pip install --quiet -e ".[doc]"
+	$(RUN) -m veralo.loop_report --doc doc --design design
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"

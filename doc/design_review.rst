@@ -10,11 +10,10 @@ worked through case by case at the worst corners, and every fault that could be
 shown with a number is listed below with the fix that the Veralo architecture
 now carries.
 
-So far only the layout primitives (via stack, multi-finger LVT MOS and closed
-p-tap guard ring) are being built. The loop model, the OTA, the integrator and
-the LDO do not exist yet, so most of the tests named here are not built. Each
-such row says so and, where one exists, names its entry in
-``signoff/pending``.
+The layout primitives (via stack, multi-finger LVT MOS and closed p-tap guard
+ring) and the loop model are built. The OTA, the integrator and the LDO do not
+exist yet, so most of the tests named here are not built. Each such row says so
+and, where one exists, names its entry in ``signoff/pending``.
 
 Findings on the architecture
 ----------------------------
@@ -42,10 +41,17 @@ Findings on the architecture
        report gives the interpretation found, the search and the runs that
        failed. If no interpretation is stable, the model synthesises its own
        fourth-order CIFB loop with NRZ DACs and excess-delay compensation.
-     - Not built yet. Listed in ``signoff/pending`` as ``veralo:loop_model``.
-       Its tests must show a bounded run at the chosen interpretation, the
-       out-of-band gain, and the CT impulse response against its DT equivalent
-       at one point.
+     - The loop model (``doc/loop_model.rst``). The case is repeated by
+       ``test_paper_reading_in_clock_periods_diverges`` in
+       ``tests/test_loop.py``. The search of ``make doc`` found no stable
+       reading with an out-of-band gain near 1.5 (least 2.09), so the model
+       uses its own synthesised CIFB loop. ``test_realised_ntf_is_the_target``
+       holds its out-of-band gain at 1.5,
+       ``test_ct_pulse_response_matches_dt_equivalent`` and
+       ``test_ct_pulse_response_against_lsim`` compare the CT response with
+       the DT equivalent and with a second simulation, and
+       ``test_design_file_matches_its_generator`` runs the chosen chain at its
+       peak.
    * - R2
      - GBW at ss, 125 °C and 1.26 V. The OTA's own output capacitance is
        about 0.3 pF, not the 0.15 pF first budgeted, because M5 is 200 to
@@ -86,11 +92,14 @@ Findings on the architecture
      - Every integrator gets a binary capacitor trim from 0.64 to 1.69 times
        nominal C, the four integrators share one trim code, and the loop
        model studies SNR over the whole range.
-     - Not built yet. The loop model's SNR test over the RC range
-       (``veralo:loop_model``) and spec:gain_error of the integrator sign-off
-       with its trim search (``veralo:integrator:gain_error``). Note that
-       ngspice 45 does not apply this temperature coefficient at all (see S3
-       and the section below), so the integrator sign-off alone cannot cover
+     - The RC study of ``make doc`` (``doc/loop_model.rst``): untrimmed the
+       peak SNR holds within 1 dB from 0.867 to 1.062 of nominal RC, and a
+       4-bit trim over 0.64 to 1.69 keeps it within 1 dB from 0.59 to 1.55.
+       The trim helpers are tested in ``tests/test_loop.py``
+       (``test_trim_*``). spec:gain_error of the integrator sign-off with its
+       trim search (``veralo:integrator:gain_error``) is not built yet. Note
+       that ngspice 45 does not apply this temperature coefficient at all (see
+       S3 and the section below), so the integrator sign-off alone cannot cover
        the temperature part.
    * - R5
      - R2 of 200 kohm or more gives C2 of 40 fF or less against an OTA input
@@ -102,9 +111,11 @@ Findings on the architecture
        model treats the in-circuit gain as integrator leakage and reports its
        SNR cost. A remedy beyond a single-stage OTA is an architecture change
        and gets its own review.
-     - Not built yet. The leakage study of the loop model
-       (``veralo:loop_model``) and the in-circuit gain printed by the
-       integrator bench (``veralo:integrator``). The R2 that the architecture
+     - The leakage study of ``make doc`` (``doc/loop_model.rst``): with the
+       same OTA gain in all four integrators the peak SNR falls by 1 dB at
+       31.7 dB. ``test_leaky_integrator_pole_by_hand`` checks the leak model.
+       The in-circuit gain printed by the integrator bench
+       (``veralo:integrator``) is not built yet. The R2 that the architecture
        derives from this bound is wrong (S1).
    * - R6
      - input_pair_quarter at ss and 125 °C. The 5 MHz noise of one device

@@ -2,7 +2,7 @@
 
 Veralo is a Python library of SKY130 layout primitives and the low-noise analog blocks drawn with them. Its first customer is the front end of a fourth-order continuous-time sigma-delta modulator clocked at 125 MHz with an oversampling ratio of 25: a gain-boosted telescopic OTA at 1.4 V, its first integrator and a capless LDO.
 
-The layout primitives are built today: via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with their straps and body tap, and the closed p-tap guard ring. Everything that is not built yet is listed in `signoff/pending`.
+Two parts are built today. The layout primitives are via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with their straps and body tap, and the closed p-tap guard ring. The loop model (`veralo.loop`, described in `doc/loop_model.rst`) simulates the single-bit continuous-time loop, chooses the loop filter and derives the OTA figures and the first integrator's R1, C1 and DAC current into `design/loop.toml`. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -10,6 +10,7 @@ The layout primitives are built today: via stacks between li and met4, multi-fin
 |---|---|
 | `make` | Creates `.venv`, installs the package, builds every layout and netlist, and signs off the primitives (`signoff run signoff/primitives.toml`) |
 | `make test` | Runs pytest and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. It fails when any of them fails. CI runs this command. |
+| `make doc` | Reruns the loop model and rewrites `design/loop.toml`, `doc/loop_results.rst` and the plots in `doc/loop/` |
 
 `make views` rebuilds every layout (`build/gds/CELL.gds`) and every netlist (`build/netlist/CELL.spice`) from source and does nothing else. Every planted fault uses it as its build step.
 
@@ -26,7 +27,9 @@ You need these on `PATH`, with the SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky1
 | xschem 3.4 | schematics, netlisted in batch with the kit's xschemrc |
 | Magic 8.3 and Netgen | extraction and LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff`, and the `klayout` Python module that draws the layouts |
-| Python 3.10 or newer | numpy, scipy, spicelib, klayout and pytest, all from PyPI |
+| Python 3.11 or newer | numpy, scipy, spicelib, klayout, pydsm and pytest, all from PyPI, and matplotlib for `make doc` |
+
+pydsm (the delta-sigma toolbox) is built from source when it is installed and needs the `libopenblas-dev` package from Debian.
 
 `.ci/run` installs the Debian packages and the Python packages it needs, checks that every tool above is on `PATH`, and calls `make test`. It works with an empty `HOME`.
 
@@ -34,11 +37,12 @@ You need these on `PATH`, with the SKY130 kit under `$PDK_ROOT` (`$PDK_ROOT/sky1
 
 | Folder | Contents |
 |---|---|
-| `veralo/` | the kit reader (`tech.py`), the primitives (`layout.py`), the test cells (`cells.py`) and the build scripts |
+| `veralo/` | the kit reader (`tech.py`), the primitives (`layout.py`), the test cells (`cells.py`), the build scripts, and the loop model (`loop.py`) with its report (`loop_report.py`) |
+| `design/` | design values generated from code (`loop.toml`), committed with their generator |
 | `xschem/` | one schematic per test cell, drawn apart from the layout |
 | `benches/` | ngspice decks, one folder per block |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `tests/` | pytest, with `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere) and `faults/` (planted bugs) |
-| `doc/` | the design review table and the CI time |
+| `doc/` | the design review table, the primitives guide, the loop model report and the CI time |
 
 Built files go under `build/`, which is never committed.
