@@ -62,7 +62,10 @@ in SNR were then swept at full length. None is acceptable, which the model
 defines as an effective out-of-band gain within 0.2 of 1.5 and a stable limit of
 -6 dBFS or more. The reading of best SNR (alpha 0.50, wp 0.3, no delays) peaks
 at 58.4 dB and is stable only up to 0.56 of full scale, with an effective
-out-of-band gain of 2.57 at a comparator gain of 0.106. The readings that come
+out-of-band gain of 2.57 at a comparator gain of 0.106. At the paper's own
+comparator gain of 1 its sampled loop has a pole of magnitude 12.3, so the
+linearised loop is unstable there and the single-bit loop settles at a tenth of
+that gain. The readings that come
 nearest to 1.5 (alpha 0.02) have an STF far below 1 in band and peak near
 19 dB.
 

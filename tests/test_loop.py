@@ -445,6 +445,20 @@ def test_swing_limit():
         loop.check_swing([0.1, np.nan, 0.2, 0.2])
 
 
+def test_state_scaling_in_both_orders(chain):
+    levels = [0.5, 0.1]
+    forward = loop.scale_states(chain, levels, 0.5)
+    backward = loop.scale_states(chain, levels[::-1], 0.5)
+    peaks = loop.state_peaks(forward, levels)
+    print(f"scaled peaks {np.round(peaks, 4)}")
+    assert forward.a == pytest.approx(backward.a)
+    assert peaks == pytest.approx([0.5] * 4, rel=0.05)
+    with pytest.raises(loop.LoopError):
+        loop.scale_states(chain, levels, 0.0)
+    with pytest.raises(loop.LoopError, match="no stable run"):
+        loop.state_peaks(chain, [5.0])
+
+
 def test_scaled_chain_keeps_the_bits(chain):
     scaled = chain.scaled([2.0, 4.0, 0.5, 8.0])
     base = loop.simulate(loop.chain_loop(chain), 0.3, points=2048)

@@ -106,16 +106,6 @@ class Loop:
     def size(self):
         return self.a.shape[0]
 
-    def scaled(self, factors):
-        """The same loop with state i multiplied by factors[i]; the comparator sign is kept."""
-        factors = _finite(f"{self.name}: scale factors", factors)
-        if factors.shape != (self.size,) or np.any(factors <= 0):
-            raise LoopError(f"{self.name}: need {self.size} positive scale factors")
-        scale = np.diag(factors)
-        inverse = np.diag(1.0 / factors)
-        return replace(self, a=scale @ self.a @ inverse, b_in=scale @ self.b_in,
-                       b_dac=scale @ self.b_dac, c=self.c @ inverse, notes=dict(self.notes))
-
 
 def _integral(a, b, span):
     """expm(A span) and the integral of expm(A t) b over 0..span, by one augmented exponential."""
@@ -251,23 +241,6 @@ def pulse_response(loop, count, sampled=None):
         history[1:] = history[:-1]
         history[0] = 1.0 if n == 0 else 0.0
         x = sampled.phi @ x + sampled.gain @ history
-    return out
-
-
-def loop_gain(loop, omega, sampled=None):
-    """L(e^jw) = -H(e^jw) from the DAC to the comparator input, for the NTF 1/(1 + K L)."""
-    sampled = sampled or discretise(loop)
-    omega = np.atleast_1d(np.asarray(omega, dtype=float))
-    z = np.exp(1j * omega)
-    out = np.zeros(omega.shape, dtype=complex)
-    eye = np.eye(loop.size)
-    offsets = np.arange(sampled.gain.shape[1])
-    for index, zk in enumerate(z):
-        drive = sampled.gain @ (zk ** -offsets)
-        response = loop.c @ np.linalg.solve(zk * eye - sampled.phi, drive)
-        for path, offset, weight in sampled.feed:
-            response += weight * zk ** -offset
-        out[index] = -response
     return out
 
 

@@ -296,7 +296,7 @@ def main(argv=None):
     counts = {v: sum(c.verdict == v for c in screened) for v in ("diverged", "limit cycle", "stable")}
     readings = [c for c, _ in confirmed]
     accepted = [c for c in readings if loop.acceptable(c, OBG)]
-    nearest = min(readings, key=lambda c: abs(c.obg_effective - OBG) if math.isfinite(c.obg_effective) else 1e9)
+    nearest = loop.closest(readings, OBG)
     best_reading = max(readings, key=lambda c: np.nan_to_num(c.peak_snr_db, nan=-1e9))
     least_obg = min(c.obg_effective for c in screened if c.verdict == "stable")
     log(f"search: {counts}; least OBG of a stable reading {least_obg:.2f}; {len(accepted)} readings acceptable")
@@ -450,6 +450,18 @@ def main(argv=None):
                "stable limit", "peak SNR (dB)"],
               [[c.alpha, c.wp, c.dt1, c.dt2, fmt(c.comparator_gain), fmt(c.obg_effective), fmt(c.obg_unit),
                 fmt(c.limit), fmt(c.peak_snr_db)] for c in sorted(readings, key=lambda c: c.obg_effective)]),
+        f"NTF of the reading of best SNR (alpha {best_reading.alpha}, wp {best_reading.wp}, "
+        f"dt1 {best_reading.dt1}, dt2 {best_reading.dt2})", "",
+        table(["", "value"], [
+            ["sampled NTF zeros", ", ".join(f"{z:.5f}" for z in sorted(np.linalg.eigvals(
+                loop.discretise(best_loop).phi).real))],
+            [f"sampled NTF poles at its comparator gain {best_reading.comparator_gain:.3f}",
+             ", ".join(f"{p.real:.4f}{p.imag:+.4f}j" for p in sorted(
+                 loop.closed_loop_poles(best_loop, best_reading.comparator_gain), key=abs) if abs(p) > 1e-9)],
+            ["largest pole magnitude at K = 1", f"{max(abs(loop.closed_loop_poles(best_loop))):.4f}"],
+            ["poles of equation (3) without delays, in the coefficients' time unit",
+             ", ".join(f"{p.real:.3f}{p.imag:+.3f}j" for p in loop.paper_ct_poles(best_reading.wp))],
+        ]),
         "Synthesised loop", "",
         table(["", "optimised zeros", "zeros at DC"], [
             ["NTF zeros", ", ".join(f"{z.real:.5f}{z.imag:+.5f}j" for z in zeros),
