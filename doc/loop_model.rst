@@ -208,6 +208,15 @@ measure, so the paper's rule of 3 Fs stays the OTA's target.
 
 .. image:: loop/study_gbw.png
 
+What the model leaves out
+-------------------------
+
+The runs carry no thermal noise, clock jitter, comparator offset or hysteresis,
+DAC mismatch or DAC pulse asymmetry, and the direct path k0 is an ideal sum at
+the comparator input. The OTA appears only as a linear gain and a single pole,
+so slewing and distortion are not modelled. The SNR figures are therefore
+quantisation-limited, and the thermal noise enters only through the R1 budget.
+
 Checks
 ------
 
