@@ -56,8 +56,8 @@ clock period, 5400 readings in all. Each reading ran for 4096 periods at
 -20 dBFS and at -6 dBFS. 2058 readings diverged, 2666 fell into a limit cycle
 and 676 were stable at both amplitudes. For each stable reading the model takes
 the comparator's effective gain from the run (E[v y]/E[y²]) and computes the
-out-of-band NTF gain at that gain. The least gain found was 2.09, well above the
-1.5 that a robust single-bit loop needs. The 18 readings nearest to 1.5 or best
+out-of-band NTF gain at that gain. The least out-of-band gain on the grid was
+2.09, well above the 1.5 that a robust single-bit loop needs. The 18 readings nearest to 1.5 or best
 in SNR were then swept at full length. None is acceptable, which the model
 defines as an effective out-of-band gain within 0.2 of 1.5 and a stable limit of
 -6 dBFS or more. The reading of best SNR (alpha 0.50, wp 0.3, no delays) peaks
@@ -65,15 +65,17 @@ at 58.4 dB and is stable only up to 0.56 of full scale, with an effective
 out-of-band gain of 2.57 at a comparator gain of 0.106. At the paper's own
 comparator gain of 1 its sampled loop has a pole of magnitude 12.3, so the
 linearised loop is unstable there and the single-bit loop settles at a tenth of
-that gain. The readings that come
-nearest to 1.5 (alpha 0.02) have an STF far below 1 in band and peak near
-19 dB.
+that gain. The readings that come nearest to 1.5 (alpha 0.02) peak near 19 dB,
+because their output carries the input tone 37.6 dB below its own amplitude
+(alpha 0.02, wp 0.03, no delays, at 0.1 and 0.5 of full scale in a separate
+run of ``veralo.loop`` on 2026-12-19).
 
 .. image:: loop/search.png
 
-No reading of the paper's coefficients is stable with an out-of-band gain near
-1.5, so the loop below is the model's own, and every figure downstream comes
-from it.
+No reading of the paper's coefficients on this grid is stable with an
+out-of-band gain near 1.5. The grid is finite, so this is evidence rather than
+proof, but the gain falls nowhere near 1.5 anywhere on it. The loop below is
+therefore the model's own, and every figure downstream comes from it.
 
 The loop that is used
 ---------------------
@@ -95,9 +97,11 @@ precision, and the NTF of the CT chain equals the target NTF.
 The chosen loop peaks at 68.0 dB at -3 dBFS and is stable up to 0.79 of full
 scale. The same synthesis with every zero at DC, as in the paper, peaks at only
 55.2 dB. The published peak SNR of 72.89 dB (section 4 and Table 4) is shown
-beside these results as a comparison, never as a pass mark. A single-bit
-fourth-order loop at OSR 25 with an out-of-band gain of 1.5 is not expected to
-reach it, and the paper's own coefficients could not be read into a loop that
+beside these results as a comparison, never as a pass mark. The toolbox's
+discrete-time simulation of the same NTF also peaks near 68 dB (68.1 dB at 0.6
+of full scale, in a separate run on 2026-12-19), so a single-bit fourth-order
+loop at OSR 25 with an out-of-band gain of 1.5 does not reach the published
+figure, and the paper's own coefficients could not be read into a loop that
 does.
 
 .. image:: loop/snr_amplitude.png
@@ -107,8 +111,8 @@ does.
 Two second simulations check the CT model. The toolbox's own discrete-time
 simulation of the same NTF gives an in-band noise within 0.1 dB of the CT model
 when averaged over four amplitudes from -12 to -4 dBFS, and single runs differ
-by up to 0.5 dB. The CT loop's STF costs 0.73 dB of signal at 618 kHz,
-which the discrete-time simulation does not have. At -20 dBFS, the in-band noise
+by up to 0.5 dB. The CT loop's STF costs 0.73 dB of signal at 618 kHz, which
+the discrete-time simulation does not have (a separate run on 2026-12-19). At -20 dBFS, the in-band noise
 predicted from |NTF|² with the comparator gain and error power of the run itself
 lies within 0.6 dB of the simulated spectrum.
 
@@ -117,7 +121,7 @@ Chain and derived figures
 
 The states are scaled so that every integrator output peaks at 0.25 V
 differential over every stable run of the sweep, which keeps each output inside
-the OTA's 0.6 Vpp range with 0.1 V to spare. The full scale VFS is 1.0 Vpp
+the OTA's 0.6 Vpp range with 0.1 Vpp to spare. The full scale VFS is 1.0 Vpp
 differential, so an input of 1 in the model is 0.5 V. The unity-gain frequency
 of each integrator, taken from its signal input, is 0.0090, 0.0264, 0.0460 and
 0.0520 times Fs.
@@ -127,7 +131,8 @@ in-band thermal noise may reach the quantisation noise at the peak less 6 dB,
 and R1 (8kTR1 for the two resistors of the differential input) takes a third of
 that. The rest is left to the OTA, the DAC cell, R2 and the second stage, which
 the integrator chain issue budgets in full. The OTA's 8 nV/rtHz over 2.5 MHz
-(1.6e-10 V²) fits inside its third (8.3e-10 V²), because its noise gain to the input is close to one in band.
+(1.6e-10 V²) fits inside its third (8.3e-10 V²), because its noise gain to the
+input is close to one in band.
 
 .. list-table::
    :header-rows: 1
