@@ -313,10 +313,8 @@ def snr_db(record, signal_bin, osr=OSR):
     if not 2 < signal_bin < edge - 1:
         raise LoopError(f"signal bin {signal_bin} is not inside the band (bins 3 to {edge - 2})")
     power = spectrum(record)
-    signal_bins = [signal_bin - 1, signal_bin, signal_bin + 1]
-    noise_bins = [k for k in range(2, edge + 1) if k not in signal_bins]
-    noise = float(np.sum(power[noise_bins]))
-    tone = float(np.sum(power[signal_bins]))
+    noise = float(np.sum(power[noise_bins(points, signal_bin, osr)]))
+    tone = float(np.sum(power[signal_bin - 1:signal_bin + 2]))
     if noise <= 0:
         raise LoopError("the record has no in-band noise; SNR is undefined")
     return 10 * math.log10(tone / noise)

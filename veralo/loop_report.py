@@ -139,8 +139,7 @@ def trimmed(chain, bits, jobs):
     residual = step / (2 * factors[0])
     cases = []
     for rc in RC_FACTORS:
-        code, result = loop.trim_code(rc, bits)
-        cases.append((chain, "trimmed", rc, {"rc": result}))
+        cases.append((chain, "trimmed", rc, {"rc": loop.trim_code(rc, bits)[1]}))
     for sign in (-1, 1):
         cases.append((chain, "residual", 1 + sign * residual, {"rc": 1 + sign * residual}))
     return pool_map(_outcome, cases, jobs), step, residual
