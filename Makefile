@@ -6,7 +6,8 @@ RUN := PYTHONPATH=$(CURDIR) OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending doc clean check-structure
+.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending doc clean check-structure \
+	contact-study
 
 all: venv views signoff
 
@@ -44,6 +45,10 @@ test: venv views
 doc: venv
 	$(VENV)/bin/pip install --quiet -e ".[doc]"
 	$(RUN) -m veralo.loop_report --doc doc --design design
+
+# Rerun the source and drain contact study on MOS variants and rewrite doc/contact_study.rst
+contact-study: venv netlists
+	$(RUN) -m veralo.contact_study --root build/contact_study --doc doc/contact_study.rst
 
 # Check guard rings, row dummies and pair centroids in build/gds, which make views writes
 check-structure:

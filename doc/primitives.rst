@@ -34,7 +34,9 @@ Primitives
      - ``bottom``, ``top``: the full area on the end layers
    * - ``mos``
      - kind (``n`` for nfet_01v8_lvt, ``p`` for pfet_01v8_lvt), finger width
-       and L in um, finger count, body tap on or off
+       and L in um, finger count, body tap on or off, licon columns on each
+       source (``licon_columns``) and on each drain (``drain_columns``, the
+       same by default)
      - ``d``, ``s``: met1 buses; ``g``: met1 pad; ``b``: met1 over the tap
    * - ``guard_ring``
      - box to enclose (left, bottom, right, top in um), spacing, tap width,
@@ -70,9 +72,11 @@ each cut level with the largest centred array that keeps the larger of the two
 metals' enclosures on every side.
 
 The MOS is a horizontal diffusion crossed by vertical poly fingers. Source and
-drain columns alternate, starting with a source on the left. Each column is
-contacted with licon at the minimum pitch, strapped on li and brought up to met1
-through mcon. Sources run down to a met1 bus below the device and drains run up
+drain columns alternate, starting with a source on the left. Each source or
+drain holds one to three columns of licon at the minimum pitch along the finger,
+the columns 0.18 um apart, and the diffusion between gates widens to fit them
+(licon.11 to each gate). The columns are joined on li, which carries an mcon
+array up to a met1 strap as wide as the contact. Sources run down to a met1 bus below the device and drains run up
 to a met1 bus above it. The gates are joined by a poly bar above the diffusion,
 contacted over every finger and strapped on li, which carries the gate out to a
 met1 pad on the left. The body tap is a contacted strip below the source bus
@@ -172,6 +176,10 @@ call leaves the layout as it was. The message names the parameter and the rule.
    * - MOS finger count
      - a whole number of 1 or more
      -
+   * - MOS licon columns on each source and on each drain
+     - a whole number from 1 to 3
+     - licon.2, and 0.18 um apart so that Magic keeps each column its own
+       contact region
    * - Via stack area
      - each metal's width and area, and room for one cut on each level
      - li.1, m1.1 to m4.1, li.6, m1.6, m2.6, m3.6, m4.4a, ct.1, via.1a,
@@ -228,6 +236,21 @@ layout, and ``make views`` writes ``build/gds/CELL.gds`` and
 ``build/netlist/CELL.spice``. Each port is labelled on metal in the top cell, and
 the labels must equal the schematic's pins (``tests/test_build.py``).
 
+The MOS test cells take their devices from ``veralo.cells.MOS_DEVICES``. Their
+schematics carry the drawn source and drain area and perimeter (``ad``, ``as``,
+``pd``, ``ps`` per finger, with ``mult`` equal to the finger count), so a
+simulation of the schematic sees the drawn junctions. ``python -m
+veralo.junctions`` writes them from ``veralo.layout.mos_junctions``, together with
+an instance ``lvs_format`` that puts them in the LVS netlist, and ``--check``
+reports a schematic that has drifted from the layout. Each region counts whole,
+its gate edges included, as Magic extracts it, and a region shared by two
+fingers counts once. Netgen's setup for the kit drops these four properties
+before it compares devices, so they cause no LVS property error and LVS does not
+check them either. ``tests/test_contacts.py`` compares them with the drawn
+diffusion and, for one column, with Magic's figures for ``nmos_f4`` (0.85 and
+0.56 um2, 7.70 and 5.12 um). The pair and mirror schematics do not carry
+junctions yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 46 12 24
@@ -237,36 +260,40 @@ the labels must equal the schematic's pins (``tests/test_build.py``).
      - Area (um2)
      - Bench figure, worst corner
    * - ``stack_li_m4``
-     - NMOS, 2 fingers of 1 x 0.35 um, drain brought to met4 through a
-       1 x 1 um li to met4 stack
-     - 11.72
-     - not measured
+     - a 1 x 1 um li to met4 stack after a res_xhigh_po segment of
+       0.69 x 0.6 um, beside the same segment into an li pad alone, in a
+       p-tap guard ring
+     - 53.49
+     - stack 4.530 ohm (all corners)
    * - ``nmos_f4``
-     - NMOS, 4 fingers of 1 x 0.35 um, p-tap
-     - 10.97
-     - current ratio 0.971 (ff)
-   * - ``pmos_f3``
-     - PMOS, 3 fingers of 1.5 x 0.35 um, n-tap in n-well
-     - 11.45
-     - current ratio 0.954 (ff)
-   * - ``nmos_ring``
-     - NMOS, 2 fingers of 1 x 0.5 um, no tap, inside a p-tap guard ring at
-       the minimum spacing
-     - 16.68
+     - NMOS, 4 fingers of 1 x 0.35 um, 3 licon columns on each source and 1
+       on each drain, p-tap
+     - 17.32
      - current ratio 0.984 (ff)
+   * - ``pmos_f3``
+     - PMOS, 3 fingers of 1.5 x 0.35 um, 3 columns on each source and 2 on
+       each drain, n-tap in n-well
+     - 18.89
+     - current ratio 0.981 (ff)
+   * - ``nmos_ring``
+     - NMOS, 2 fingers of 1 x 0.5 um, 3 source and 1 drain columns, no tap,
+       inside a p-tap guard ring at the minimum spacing
+     - 22.31
+     - current ratio 0.989 (ff)
    * - ``nmos_stacks``
-     - NMOS, 2 fingers of 1 x 0.35 um, drain on met2, gate on met3 and source
-       on met4 through met1 stacks
-     - 16.29
-     - not measured
+     - NMOS, 2 fingers of 1 x 0.35 um, 3 source and 1 drain columns, drain on
+       met2, gate on met3 and source on met4 through met1 stacks
+     - 20.53
+     - current ratio 0.984 (ff)
    * - ``nmos_l1_f8``
-     - NMOS, 8 fingers of 5 x 1 um, p-tap
-     - 78.22
-     - current ratio 0.971 (ff)
+     - NMOS, 8 fingers of 5 x 1 um, 3 source and 1 drain columns, p-tap
+     - 102.36
+     - current ratio 0.984 (ff)
    * - ``pmos_l05_f8``
-     - PMOS, 8 fingers of 4 x 0.5 um, n-tap in n-well
-     - 45.37
-     - current ratio 0.973 (ff)
+     - PMOS, 8 fingers of 4 x 0.5 um, 3 source and 1 drain columns, n-tap in
+       n-well
+     - 66.31
+     - current ratio 0.986 (ff)
    * - ``pair_abba``
      - NMOS pair, one ABBA row of units of 2 fingers of 2 x 0.35 um, a dummy
        at each end, inside a p-tap guard ring that ties the dummy gates
@@ -322,6 +349,11 @@ rows. Each row's bounds were written before its first run.
        device of the drawn size
      - 0.98 to 1.02
      - see the table above
+   * - ``stack_dc``
+     - 0.1 mA through each branch of ``stack_li_m4``, the stack's resistance
+       as the difference of the two
+     - 4.30 to 4.76 ohm
+     - 4.5297, 4.5295, 4.5297
    * - ``pair_dc``
      - half A over half B minus one, both gates at 0.78 V, drains at VDD, a
        tail of 1 uA per um of width
@@ -343,10 +375,21 @@ rows. Each row's bounds were written before its first run.
      - 1.00 to 1.05, share 0.01 or less
      - 1.0151, 1.0133, 1.0173; share 0.0022, 0.0019, 0.0025
 
-The resistance of the contacts and straps costs the plain MOS cells 1.6 to 4.6 %
-of their current at ff and -40 °C, where the current is highest, so four of the
-five MOS rows are unmet and stand in ``signoff/pending`` with their figures, and
-the run ends in ``SIGNOFF OPEN``. Only ``nmos_ring`` (0.984) meets its row.
+Every row is met, and the run ends in ``SIGNOFF PASS``. The MOS rows needed the
+extra source columns described in the next section.
+
+The stack row is the hand figure of the stack within 5 %. Magic's tech file gives
+9.3 ohm per mcon, 4.5 per via, and 3.41 per via2 and via3, and the 1 x 1 um stack
+holds 4 mcon, 9 via, 4 via2 and 4 via3, so the stack is
+9.3/4 + 4.5/9 + 3.41/4 + 3.41/4 = 4.53 ohm (``veralo.layout.stack_ohm``). The
+extracted 4.5297 ohm agrees within 0.01 %, so Magic's extraction of a stack is
+the sum of its cuts and the metal spreading is negligible. The row fails if a
+level is lost or the resistance doubles. A plain metal body cannot separate the
+stack's two ends, because Magic 8.3 (revision 629) ends its resistance
+extraction in a segmentation fault on any res_generic_m1 to m4 or
+res_generic_l1 (seen in four variants on this machine). ``stack_li_m4`` uses two
+equal res_xhigh_po segments instead, whose own wiring cancels in the
+difference.
 
 LVS does not compare resistor bodies, so ``res_dc`` is what holds the chain's
 value. The excess over the kit devices is a constant 112.6 ohm at every corner:
@@ -364,6 +407,62 @@ one 10 x 10 um cap_mim_m3_1 simulates at 206.0 fF against 207.6 fF from
 2.00 fF/um2 and 0.19 fF/um of edge (``tests/test_mim.py``), and one
 res_xhigh_po_0p69 of 0.6 um simulates at 1890.1 ohm against the same by hand
 (``tests/test_resistor.py``). Both allow 2 %.
+
+Source and drain contacts
+-------------------------
+
+With one licon column on each source and drain, the plain MOS cells lost 1.6 to
+4.6 % of their current at ff and -40 °C, where the current is highest. The same
+four devices drawn by the kit's own Magic device generator, with its default
+strapping, scored within 0.002 of them with the same bench (an earlier run, not
+repeated here), so the loss is contact resistance rather than a fault of the
+drawing.
+Magic's tech file gives 185 ohm per licon on n diffusion and 585 ohm on p
+diffusion. At the minimum pitch a column on a 1 um NMOS finger holds 3 cuts
+(62 ohm), and one on a 1.5 um PMOS finger holds 4 (146 ohm). The drop per finger
+does not depend on the finger width, because the cut count and the current both
+grow with W.
+
+The study below rebuilds the four cells with one to three columns and runs
+``mos_dc`` and ``mos_cd`` on each extracted variant. ``mos_cd`` gives the drain
+capacitance per finger at 100 MHz, with the drain at VDD/2 and the gate at VDD/2,
+so every device is in saturation as the OTA's output cascodes are. It includes
+junction, gate to drain and wiring capacitance. A 10 fF capacitor in the same
+deck reads 10.00 fF at every corner, which checks the method.
+
+.. include:: contact_study.rst
+
+Read the table as follows:
+
+* The source columns set the current. Drain columns move it by 0.0004 or less
+  at ff, because the drain resistance only lowers VDS in saturation, except on
+  ``pmos_f3`` (L = 0.35 um), where the second and third drain columns are worth
+  0.0012 and 0.0004.
+* Three source columns and one drain column meet every row at every corner, at
+  3 to 13 % more drain capacitance per finger than one column, which this study
+  does not break down further. ``pmos_f3`` then reads 0.98001 at ff, which meets
+  the row by 1e-5. A second drain column gives it 0.9812 for 35 % more drain
+  capacitance, and the test cell uses it.
+* Each extra drain column adds 0.18 to 0.28 fF per um of finger width on the
+  NMOS and 0.12 to 0.24 fF on the PMOS, about a third more for the 1 and 1.5 um
+  fingers. Keep one drain column on the OTA's output devices, whose node is
+  capacitance-limited, and put the extra columns on the sources.
+* Columns at the 0.17 um minimum spacing (the ``merged`` rows) do worse than
+  columns 0.18 um apart on three of the four cells. Magic's GDS reading merges
+  cuts that close into one contact region, and the extracted netlists show the
+  diffusion resistance taken from the gate to the region's centre: 16.8 ohm per
+  finger with one column and 57.6 ohm with three merged on ``nmos_f4``, 120 ohm
+  per square over 0.14 and 0.48 um. That grows about as fast as the contact
+  resistance falls. ``nmos_l1_f8`` is the exception (0.9862 merged against
+  0.9833). The primitive always draws the 0.18 um gap.
+* Extra columns cost area along the row: from 10.97 to 17.32 um2 for
+  ``nmos_f4``.
+
+Rerun the study with ``make contact-study``. It writes
+``doc/contact_study.rst``, and fails if a variant misses DRC, LVS or
+extraction, if a figure is missing, or if the check capacitor does not read
+10 fF. Its own run's verdict gates nothing, because the rows there only make
+signoff print the figures.
 
 Structure check
 ---------------

@@ -8,6 +8,9 @@ import klayout.db as kdb
 from veralo import layout as lay
 
 STACK_UM = 1.0
+# li lead from a segment's head to the stack in stack_li_m4, and the pitch of its two branches (um)
+STACK_LEAD_UM = 0.5
+STACK_BRANCH_PITCH_UM = 3.0
 
 # Four segments of 1.89 kohm make R1 (7.55 kohm in design/loop.toml), and the DAC reference
 # resistor is built from the same segment.
@@ -34,29 +37,73 @@ def stack_port(layout, top, paint, port, strap, bottom, metal, x, align_top=True
     paint.label(metal, port, placed)
 
 
-def plain_mos(layout, name, kind, width, length, fingers):
+# The MOS of each MOS test cell. Three licon columns on each source and one on each drain meet the current
+# rows at ff; pmos_f3 takes a second drain column for margin (doc/primitives.rst, "Source and drain contacts").
+MOS_DEVICES = {
+    "nmos_f4": dict(kind="n", width=1.0, length=0.35, fingers=4, licon_columns=3, drain_columns=1),
+    "pmos_f3": dict(kind="p", width=1.5, length=0.35, fingers=3, licon_columns=3, drain_columns=2),
+    "nmos_ring": dict(kind="n", width=1.0, length=0.5, fingers=2, licon_columns=3, drain_columns=1),
+    "nmos_stacks": dict(kind="n", width=1.0, length=0.35, fingers=2, licon_columns=3, drain_columns=1),
+    "nmos_l1_f8": dict(kind="n", width=5.0, length=1.0, fingers=8, licon_columns=3, drain_columns=1),
+    "pmos_l05_f8": dict(kind="p", width=4.0, length=0.5, fingers=8, licon_columns=3, drain_columns=1),
+}
+
+
+def cell_mos(layout, name, **override):
+    """The MOS of a test cell from MOS_DEVICES, with any parameter overridden (the contact study's variants)."""
+    return lay.mos(layout, **dict(MOS_DEVICES[name], **override), name=f"{name}_mos")
+
+
+def plain_mos(layout, name, **override):
     top = layout.create_cell(name)
-    device = lay.mos(layout, kind, width=width, length=length, fingers=fingers, name=f"{name}_mos")
+    device = cell_mos(layout, name, **override)
     label_ports(lay.Painter(layout, top), lay.place(top, device))
     return top
 
 
 def stack_li_m4(layout):
-    top = layout.create_cell("stack_li_m4")
-    device = lay.mos(layout, "n", width=1.0, length=0.35, fingers=2, name="stack_li_m4_mos")
-    paint = lay.Painter(layout, top)
-    terminals = lay.place(top, device)
+    """The li to met4 stack between two equal res_xhigh_po segments, read as a difference of two branches.
 
-    # drain through the whole li to met4 stack on the right
-    drain = terminals.pop("d")[0][1]
-    stack_port(layout, top, paint, "d", drain, "li", "met4", device.box().right + 500)
-    label_ports(paint, terminals)
+    Branch a to b: a segment, an li lead into the stack's li, and port b on the stack's met4, so the current
+    crosses every level. Branch ra to rb: the same segment and lead into an li pad alone, port rb on that li.
+    The extracted resistance of the first less that of the second is the stack's. Magic's resistance extraction
+    ends in a segmentation fault on a met1 to met4 or li resistor (res_generic_*), so the segments, which it
+    extracts, stand in for a metal body.
+    """
+    top = lay.new_cell(layout, "stack_li_m4")
+    paint = lay.Painter(layout, top)
+    segment = lay.xhigh_segments(layout, CHAIN_WIDTH, CHAIN_LENGTH, 1, dummies=False, name="stack_li_m4_res")
+    stack = lay.via_stack(layout, "li", "met4", STACK_UM, STACK_UM, name="stack_li_m4_via")
+    size, lead = lay.nm(STACK_UM), lay.nm(STACK_LEAD_UM)
+
+    # two segments side by side, each with an li lead up from its top head
+    ends = {}
+    for branch, x in (("", 0), ("r", lay.nm(STACK_BRANCH_PITCH_UM))):
+        terminals = lay.place(top, segment, x, 0)
+        head = terminals["b"][0][1]
+        paint.box("li", head.left, head.top - 10, head.right, head.top + lead + 10)
+        x0, y0 = head.center().x - size // 2, head.top + lead
+        if branch:
+            end = paint.box("li", x0, y0, x0 + size, y0 + size)
+            paint.label("li", "rb", end)
+        else:
+            end = lay.place(top, stack, x0, y0)["top"][0][1]
+            paint.label("met4", "b", end)
+        paint.label("met1", f"{branch}a", terminals["a"][0][1])
+        ends[branch] = end
+
+    # p-tap ring around both, as the segments' body
+    box = top.bbox()
+    outline = tuple(round(value * layout.dbu, 3) for value in (box.left, box.bottom, box.right, box.top))
+    ring = lay.guard_ring(layout, outline, spacing=paint.tech.rule("poly.9.diff"), contents=outline,
+                          name="stack_li_m4_ptap")
+    paint.label("met1", "vss", lay.place(top, ring)["ring"][0][1])
     return top
 
 
-def nmos_stacks(layout):
+def nmos_stacks(layout, **override):
     top = layout.create_cell("nmos_stacks")
-    device = lay.mos(layout, "n", width=1.0, length=0.35, fingers=2, name="nmos_stacks_mos")
+    device = cell_mos(layout, "nmos_stacks", **override)
     paint = lay.Painter(layout, top)
     terminals = lay.place(top, device)
     box = device.box()
@@ -70,9 +117,9 @@ def nmos_stacks(layout):
     return top
 
 
-def nmos_ring(layout):
+def nmos_ring(layout, **override):
     top = layout.create_cell("nmos_ring")
-    device = lay.mos(layout, "n", width=1.0, length=0.5, fingers=2, tap=False, name="nmos_ring_mos")
+    device = cell_mos(layout, "nmos_ring", tap=False, **override)
     box = device.box()
     outline = tuple(round(v * layout.dbu, 3) for v in (box.left, box.bottom, box.right, box.top))
     ring = lay.guard_ring(layout, outline, contents=outline, name="nmos_ring_ptap")
@@ -156,12 +203,12 @@ def res_xhigh_chain(layout):
 
 CELLS = {
     "stack_li_m4": stack_li_m4,
-    "nmos_f4": partial(plain_mos, name="nmos_f4", kind="n", width=1.0, length=0.35, fingers=4),
-    "pmos_f3": partial(plain_mos, name="pmos_f3", kind="p", width=1.5, length=0.35, fingers=3),
+    "nmos_f4": partial(plain_mos, name="nmos_f4"),
+    "pmos_f3": partial(plain_mos, name="pmos_f3"),
     "nmos_ring": nmos_ring,
     "nmos_stacks": nmos_stacks,
-    "nmos_l1_f8": partial(plain_mos, name="nmos_l1_f8", kind="n", width=5.0, length=1.0, fingers=8),
-    "pmos_l05_f8": partial(plain_mos, name="pmos_l05_f8", kind="p", width=4.0, length=0.5, fingers=8),
+    "nmos_l1_f8": partial(plain_mos, name="nmos_l1_f8"),
+    "pmos_l05_f8": partial(plain_mos, name="pmos_l05_f8"),
     "pair_abba": partial(pair_cell, name="pair_abba", pattern="ABBA"),
     "pair_2d": partial(pair_cell, name="pair_2d", pattern="ABBA/BAAB"),
     "nmirror": partial(mirror_cell, name="nmirror", kind="n", rail="vss"),

@@ -159,6 +159,22 @@ def via_stack(layout, bottom, top, width, height, name=None, kit="sky130A"):
     return Drawn(cell, {"bottom": [(bottom, box)], "top": [(top, box)]})
 
 
+def stack_ohm(layout, drawn, kit="sky130A"):
+    """Hand figure of a via stack's resistance (ohm): on each level, Magic's ohms per cut over the drawn cut count."""
+    kit_tech = techmod.load(kit)
+    ohms = techmod.read_magic_contacts(kit_tech.root / "libs.tech" / "magic" / f"{kit}.tech")
+    total, levels = 0.0, 0
+    for cut, per_cut in ohms.items():
+        index = layout.find_layer(*kit_tech.layer(cut))
+        count = 0 if index is None else sum(1 for _ in drawn.cell.begin_shapes_rec(index))
+        if count:
+            total += per_cut / count
+            levels += 1
+    if not levels:
+        raise LayoutError(f"cell {drawn.cell.name} holds no cut of {', '.join(ohms)}")
+    return total
+
+
 def contact_strip(paint, box, cut, size_rule, space_rule, end_enclosure):
     """One row of cuts along the longer side of a box, centred across it."""
     size, space = paint.rule(size_rule), paint.rule(space_rule)
@@ -215,35 +231,125 @@ def check_count(name, value, least=1):
         raise LayoutError(f"{name} = {value!r} must be a whole number of at least {least}")
 
 
-def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"):
+LICON_COLUMNS_MAX = 3
+
+# Licon columns of one source or drain stand this far apart (nm): licon.2 asks 0.17 um, but Magic's GDS reading
+# grows each cut by 0.085 um and shrinks it back, which merges cuts 0.17 um apart into one contact region. It
+# extracts a merged region with its diffusion resistance taken to the region's centre, so a merged third column
+# costs as much diffusion resistance as it saves in contact resistance. At 0.18 um each column stays a region.
+LICON_COLUMN_GAP_NM = 180
+
+
+def check_licon_columns(name, value):
+    if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= LICON_COLUMNS_MAX:
+        raise LayoutError(f"{name} = {value!r} must be a whole number from 1 to {LICON_COLUMNS_MAX} "
+                          f"(licon columns on each source and drain)")
+
+
+def contact_width(rule, licon_columns):
+    """Width (nm) of licon_columns licon columns, LICON_COLUMN_GAP_NM apart; rule gives a rule's value in nm."""
+    licon = rule("licon.1")
+    return licon_columns * licon + (licon_columns - 1) * LICON_COLUMN_GAP_NM
+
+
+def sd_contact(paint, x, width_nm, licon_columns):
+    """One source or drain contact at x: licon columns over the diffusion, li over them, mcon on the li.
+
+    Returns the li box and the box around its mcon cuts, which a met1 strap must cover.
+    """
+    licon, space = paint.rule("licon.1"), paint.rule("licon.2")
+    mcon = paint.rule("ct.1")
+    li_end = paint.rule("li.5")
+    ys = cut_array(width_nm, licon, space, paint.rule("licon.5c"))
+    for column in range(licon_columns):
+        cx = x + column * (licon + LICON_COLUMN_GAP_NM)
+        for y in ys:
+            paint.box("licon", cx, y, cx + licon, y + licon)
+    cw = contact_width(paint.rule, licon_columns)
+    li = paint.box("li", x, ys[0] - li_end, x + cw, ys[-1] + licon + li_end)
+
+    # mcon array on the li
+    cuts = None
+    for mx in cut_array(cw, mcon, paint.rule("ct.2"), 0):
+        for my in cut_array(li.height(), mcon, paint.rule("ct.2"), 0):
+            cut = paint.box("mcon", x + mx, li.bottom + my, x + mx + mcon, li.bottom + my + mcon)
+            cuts = cut if cuts is None else cuts + cut
+    return li, cuts
+
+
+def finger_plan(rule, l, fingers, licon_columns, drain_columns):
+    """Where a mos() row's columns and gates start (nm): contact widths, column and gate x, diffusion length."""
+    to_gate, diff_end = rule("licon.11"), rule("licon.5c")
+    source_width, drain_width = contact_width(rule, licon_columns), contact_width(rule, drain_columns)
+    widths = [drain_width if i % 2 else source_width for i in range(fingers + 1)]
+    columns, gates = [], []
+    x = diff_end
+    for index, cw in enumerate(widths):
+        columns.append(x)
+        x += cw + to_gate
+        if index < fingers:
+            gates.append(x)
+            x += l + to_gate
+    return widths, columns, gates, x - to_gate + diff_end
+
+
+def mos_junctions(width, length, fingers, licon_columns=1, drain_columns=None, kit="sky130A"):
+    """Source and drain diffusion of mos(): total area (um2) and perimeter (um) of each, keys as, ad, ps, pd.
+
+    Each region between gates, or between a gate and the diffusion's end, counts whole, its gate edges included,
+    as Magic extracts it; a region shared by two fingers counts once.
+    """
+    if drain_columns is None:
+        drain_columns = licon_columns
+    check_count("fingers", fingers)
+    check_licon_columns("licon_columns", licon_columns)
+    check_licon_columns("drain_columns", drain_columns)
+    kit_tech = techmod.load(kit)
+    w, l = nm(width), nm(length)
+    _, _, gates, diff_length = finger_plan(lambda name: nm(kit_tech.rule(name)), l, fingers, licon_columns,
+                                           drain_columns)
+    edges = [0] + [edge for g in gates for edge in (g, g + l)] + [diff_length]
+    sums = {"as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+    for index in range(fingers + 1):
+        span = edges[2 * index + 1] - edges[2 * index]
+        side = "d" if index % 2 else "s"
+        sums[f"a{side}"] += span * w / 1e6
+        sums[f"p{side}"] += 2 * (span + w) / 1e3
+    return {key: round(value, 6) for key, value in sums.items()}
+
+
+def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_columns=None, name=None,
+        kit="sky130A"):
     """Multi-finger LVT MOS: fingers of width x length (um) with gate, source, drain and body straps on met1."""
     kit_tech = techmod.load(kit)
     check_kind(kind)
     check_count("fingers", fingers)
+    check_licon_columns("licon_columns", licon_columns)
+    if drain_columns is None:
+        drain_columns = licon_columns
+    check_licon_columns("drain_columns", drain_columns)
     check_length("length", length)
     if kind == "p" and not tap:
         raise LayoutError("tap = False would leave the PMOS n-well without a contacted n-tap (nwell.4)")
     check_width("width", width, kit_tech)
 
-    cell = new_cell(layout, name or f"{kind}fet_lvt_w{nm(width)}_l{nm(length)}_f{fingers}")
+    suffix = f"_c{licon_columns}" if licon_columns > 1 else ""
+    suffix += f"_d{drain_columns}" if drain_columns != licon_columns else ""
+    cell = new_cell(layout, name or f"{kind}fet_lvt_w{nm(width)}_l{nm(length)}_f{fingers}{suffix}")
     paint = Painter(layout, cell, kit)
 
     w, l = nm(width), nm(length)
-    licon, licon_space = paint.rule("licon.1"), paint.rule("licon.2")
-    to_gate = paint.rule("licon.11")
+    licon = paint.rule("licon.1")
+    source_width, drain_width = contact_width(paint.rule, licon_columns), contact_width(paint.rule, drain_columns)
     diff_end = paint.rule("licon.5c")
     li_end = paint.rule("li.5")
     mcon = paint.rule("ct.1")
     m1_side, m1_end = paint.rule("m1.4"), paint.rule("m1.5")
     m1_space = paint.rule("m1.2")
 
-    # diffusion and gates
-    inner = licon + 2 * to_gate
-    outer = diff_end + licon + to_gate
-    diff_length = 2 * outer + fingers * l + (fingers - 1) * inner
+    # diffusion and gates, with room between gates for the contact columns; sources have even indices
+    widths, columns, gates, diff_length = finger_plan(paint.rule, l, fingers, licon_columns, drain_columns)
     paint.box("diff", 0, 0, diff_length, w)
-    gates = [outer + i * (l + inner) for i in range(fingers)]
-    columns = [outer - to_gate - licon] + [g + l + to_gate for g in gates]
 
     implant = "nsdm" if kind == "n" else "psdm"
     grow = paint.rule(f"{implant}.enclosure")
@@ -281,32 +387,24 @@ def mos(layout, kind, width, length, fingers, tap=True, name=None, kit="sky130A"
     paint.box("mcon", mx, li_bar.bottom, mx + mcon, li_bar.top)
 
     # source and drain columns
-    sd_cuts = cut_array(w, licon, licon_space, diff_end)
-    li_bottom = sd_cuts[0] - li_end
-    li_top = sd_cuts[-1] + licon + li_end
-    mcon_ys = cut_array(li_top - li_bottom, mcon, paint.rule("ct.2"), 0)
     bus = mcon + 2 * m1_end
-    source_bus_top = li_bottom - m1_end - m1_space
-    drain_bus_bottom = gate_pad.top + m1_space
     sources, drains = [], []
-    for index, x in enumerate(columns):
-        for y in sd_cuts:
-            paint.box("licon", x, y, x + licon, y + licon)
-        paint.box("li", x, li_bottom, x + licon, li_top)
-        for y in mcon_ys:
-            paint.box("mcon", x, li_bottom + y, x + mcon, li_bottom + y + mcon)
-        column_top = li_bottom + mcon_ys[-1] + mcon + m1_end
-        column_bottom = li_bottom + mcon_ys[0] - m1_end
+    for index, (x, cw) in enumerate(zip(columns, widths)):
+        li, cuts = sd_contact(paint, x, w, drain_columns if index % 2 else licon_columns)
+        column_top, column_bottom = cuts.top + m1_end, cuts.bottom - m1_end
+        if index == 0:
+            source_bus_top = li.bottom - m1_end - m1_space
+            drain_bus_bottom = gate_pad.top + m1_space
         if index % 2 == 0:
-            paint.box("met1", x - m1_side, source_bus_top, x + licon + m1_side, column_top)
+            paint.box("met1", x - m1_side, source_bus_top, x + cw + m1_side, column_top)
             sources.append(x)
         else:
-            paint.box("met1", x - m1_side, column_bottom, x + licon + m1_side, drain_bus_bottom)
+            paint.box("met1", x - m1_side, column_bottom, x + cw + m1_side, drain_bus_bottom)
             drains.append(x)
     source_bus = paint.box("met1", sources[0] - m1_side, source_bus_top - bus,
-                           sources[-1] + licon + m1_side, source_bus_top)
+                           sources[-1] + source_width + m1_side, source_bus_top)
     drain_bus = paint.box("met1", drains[0] - m1_side, drain_bus_bottom,
-                          drains[-1] + licon + m1_side, drain_bus_bottom + bus)
+                          drains[-1] + drain_width + m1_side, drain_bus_bottom + bus)
 
     terminals = {"d": [("met1", drain_bus)], "g": [("met1", gate_pad)], "s": [("met1", source_bus)]}
 

@@ -128,7 +128,7 @@ LAYER_NAMES = (
     "li1.label", "li1.pin", "mcon.drawing", "met1.drawing", "met1.label", "met1.pin",
     "via.drawing", "met2.drawing", "met2.label", "met2.pin", "via2.drawing",
     "met3.drawing", "met3.label", "met3.pin", "via3.drawing", "met4.drawing",
-    "met4.label", "met4.pin", "capm.drawing", "poly.res", "urpm", "prBoundary.boundary",
+    "met4.label", "met4.pin", "met4.res", "capm.drawing", "poly.res", "urpm", "prBoundary.boundary",
 )
 
 # short names used in code
@@ -140,6 +140,7 @@ ALIASES = {
     "via": "via.drawing", "met2": "met2.drawing", "via2": "via2.drawing",
     "met3": "met3.drawing", "via3": "via3.drawing", "met4": "met4.drawing",
     "capm": "capm.drawing", "polyres": "poly.res", "boundary": "prBoundary.boundary",
+    "m4res": "met4.res",
 }
 
 
@@ -221,6 +222,38 @@ def read_magic_rules(tech_path):
             continue
         rules.setdefault(rule_id.group(1).strip(), []).append((statement, int(numbers[0]) / 1000.0))
     return rules
+
+
+# Magic's contact type for each cut layer the stacks use
+MAGIC_CONTACTS = {"mcon": "mcon", "via": "m2c", "via2": "m3c", "via3": "via3"}
+
+
+def read_magic_contacts(tech_path):
+    """Cut layer -> ohms per cut, from the first style of the Magic tech file's extract section."""
+    text = Path(tech_path).read_text()
+    start = re.search(r"^extract\s*$", text, re.M)
+    if not start:
+        raise KitError(f"{tech_path} has no extract section")
+    section = text[start.end():]
+    section = section[:re.search(r"^end\s*$", section, re.M).start()] if re.search(r"^end\s*$", section, re.M) \
+        else section
+    styles = re.split(r"^\s*style\s", section, flags=re.M)
+    if len(styles) < 2:
+        raise KitError(f"{tech_path} has no extract style")
+    contacts = {}
+    for line in styles[1].splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "contact":
+            for kind in words[1].split(","):
+                contacts.setdefault(kind, words[2])
+    ohms = {}
+    for cut, kind in MAGIC_CONTACTS.items():
+        if kind not in contacts:
+            raise KitError(f"{tech_path} states no contact resistance for {kind} ({cut})")
+        if not re.fullmatch(r"\d+(\.\d+)?", contacts[kind]):
+            raise KitError(f"{tech_path} gives '{contacts[kind]}' as the resistance of {kind} ({cut})")
+        ohms[cut] = float(contacts[kind]) / 1000.0
+    return ohms
 
 
 def read_generator_limit(tcl_path, device, key):

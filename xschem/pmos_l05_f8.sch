@@ -9,14 +9,15 @@ N -60 0 -20 0 {lab=g}
 N 20 30 20 60 {lab=d}
 N 20 0 60 0 {lab=b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+ad=0.56
+as=2.455
+pd=4.28
+ps=6.2275
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.5
 W=4
 nf=1
 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -26,3 +27,4 @@ C {iopin.sym} 20 60 1 0 {name=p1 lab=d}
 C {iopin.sym} -60 0 2 0 {name=p2 lab=g}
 C {iopin.sym} 20 -60 3 0 {name=p3 lab=s}
 C {iopin.sym} 60 0 0 0 {name=p4 lab=b}
+T {ad, as, pd and ps are written by python -m veralo.junctions from the drawn layout} -160 -160 0 0 0.2 0.2 {}

@@ -4,25 +4,28 @@ K {}
 V {}
 S {}
 E {}
-N 20 -60 20 -30 {lab=d}
-N -60 0 -20 0 {lab=g}
-N 20 30 20 60 {lab=s}
-N 20 0 60 0 {lab=b}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=0.35
-W=1
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+N 100 -220 100 -180 {lab=a}
+N 100 -120 100 -80 {lab=b}
+N 300 -220 300 -180 {lab=ra}
+N 300 -120 300 -80 {lab=rb}
+N 40 -150 80 -150 {lab=vss}
+N 240 -150 280 -150 {lab=vss}
+N 40 -150 40 0 {lab=vss}
+N 240 -150 240 0 {lab=vss}
+N 40 0 240 0 {lab=vss}
+N 0 0 40 0 {lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 100 -150 0 0 {name=R1
+L=0.6
+model=res_xhigh_po_0p69
 spiceprefix=X
-}
-C {iopin.sym} 20 -60 3 0 {name=p1 lab=d}
-C {iopin.sym} -60 0 2 0 {name=p2 lab=g}
-C {iopin.sym} 20 60 1 0 {name=p3 lab=s}
-C {iopin.sym} 60 0 0 0 {name=p4 lab=b}
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 300 -150 0 0 {name=R2
+L=0.6
+model=res_xhigh_po_0p69
+spiceprefix=X
+mult=1}
+C {iopin.sym} 100 -220 3 0 {name=p1 lab=a}
+C {iopin.sym} 100 -80 1 0 {name=p2 lab=b}
+C {iopin.sym} 300 -220 3 0 {name=p3 lab=ra}
+C {iopin.sym} 300 -80 1 0 {name=p4 lab=rb}
+C {iopin.sym} 0 0 2 0 {name=p5 lab=vss}

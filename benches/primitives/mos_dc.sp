@@ -16,6 +16,11 @@ Vnr vdd ndr 0
 Xnrref nrr bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 m=2
 Vnrref vdd nrr 0
 
+Xns nds bias 0 0 nmos_stacks
+Vns vdd nds 0
+Xnsref nrs bias 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 m=2
+Vnsref vdd nrs 0
+
 Xp3 pd3 bias vdd vdd pmos_f3
 Vp3 pd3 0 0
 Xp3ref pr3 bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.5 nf=1 m=3
@@ -36,15 +41,17 @@ set num_threads=1
 op
 let nmos_f4_ratio = i(Vn4) / i(Vn4ref)
 let nmos_ring_ratio = i(Vnr) / i(Vnrref)
+let nmos_stacks_ratio = i(Vns) / i(Vnsref)
 let pmos_f3_ratio = i(Vp3) / i(Vp3ref)
 let nmos_l1_f8_ratio = i(Vn8) / i(Vn8ref)
 let pmos_l05_f8_ratio = i(Vp8) / i(Vp8ref)
 let nmos_f4_id = i(Vn4) * 1e6
 let nmos_ring_id = i(Vnr) * 1e6
+let nmos_stacks_id = i(Vns) * 1e6
 let pmos_f3_id = i(Vp3) * 1e6
 let nmos_l1_f8_id = i(Vn8) * 1e6
 let pmos_l05_f8_id = i(Vp8) * 1e6
-print nmos_f4_ratio nmos_ring_ratio pmos_f3_ratio nmos_l1_f8_ratio pmos_l05_f8_ratio
-print nmos_f4_id nmos_ring_id pmos_f3_id nmos_l1_f8_id pmos_l05_f8_id
+print nmos_f4_ratio nmos_ring_ratio nmos_stacks_ratio pmos_f3_ratio nmos_l1_f8_ratio pmos_l05_f8_ratio
+print nmos_f4_id nmos_ring_id nmos_stacks_id pmos_f3_id nmos_l1_f8_id pmos_l05_f8_id
 .endc
 .end

@@ -1,0 +1,201 @@
+"""Source and drain contacts, drawn junctions and the via stack's hand figure"""
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from veralo import cells, contact_study, junctions, tech
+from veralo import layout as lay
+
+from shapes import region
+
+KIT = tech.load()
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def diffusion_regions(drawn):
+    """Source and drain regions (diffusion not under poly), left to right."""
+    pieces = (region(drawn, "diff") - region(drawn, "poly")).each()
+    return sorted(pieces, key=lambda polygon: polygon.bbox().left)
+
+
+# column count limits
+
+@pytest.mark.parametrize("parameter", ["licon_columns", "drain_columns"])
+def test_column_count_limits(layout, parameter):
+    lay.mos(layout, "n", 1.0, 0.35, 2, **{parameter: 1})
+    lay.mos(layout, "n", 1.0, 0.35, 2, **{parameter: 3}, name=f"three_{parameter}")
+    before = layout.cells()
+    for bad in (0, 4, 2.0, True, None if parameter == "licon_columns" else "2"):
+        with pytest.raises(lay.LayoutError, match=parameter) as error:
+            lay.mos(layout, "n", 1.0, 0.35, 2, **{parameter: bad})
+        print(f"  refused: {error.value}")
+    assert layout.cells() == before, "a refused column count left a cell behind"
+
+
+# cuts per column
+
+@pytest.mark.parametrize("kind,width,sources,drains", [
+    ("n", 1.0, 2, 2), ("n", 1.0, 3, 3), ("p", 1.5, 3, 1), ("n", 5.0, 2, 3)])
+def test_cuts_per_column(layout, kind, width, sources, drains):
+    drawn = lay.mos(layout, kind, width, 0.35, 4, licon_columns=sources, drain_columns=drains)
+    licon_size = round(KIT.rule("licon.1") * 1000)
+    per_column = len(lay.cut_array(round(width * 1000), licon_size, round(KIT.rule("licon.2") * 1000),
+                                   round(KIT.rule("licon.5c") * 1000)))
+    cuts = region(drawn, "licon")
+    print(f"{kind}mos W {width}: {sources} source and {drains} drain columns of {per_column} cuts")
+    for index, piece in enumerate(diffusion_regions(drawn)):
+        columns = drains if index % 2 else sources
+        inside = [cut.bbox() for cut in (cuts & kdb.Region(piece)).each()]
+        xs = sorted({box.left for box in inside})
+        print(f"  region {index}: {len(inside)} cuts in columns at x {xs}")
+        assert len(inside) == columns * per_column
+        assert len(xs) == columns
+        assert all(box.width() == licon_size for box in inside)
+
+        # columns stand the merge-proof gap apart
+        gaps = [right - left - licon_size for left, right in zip(xs, xs[1:])]
+        assert all(gap == lay.LICON_COLUMN_GAP_NM for gap in gaps)
+
+
+def test_column_gap_clears_magic_merge():
+    # Magic's GDS reading grows each licon by this much (nm) and shrinks it back, merging cuts up to twice it apart
+    text = (KIT.root / "libs.tech" / "magic" / "sky130A.tech").read_text()
+    block = re.search(r"layer ndilvtc ndilvtcbase\s*\n\s*grow (\d+)", text)
+    assert block, "the tech file's ndilvtc input rule has changed"
+    merge_nm = 2 * int(block.group(1))
+    print(f"Magic merges licon cuts up to {merge_nm} nm apart; columns stand {lay.LICON_COLUMN_GAP_NM} nm apart")
+    assert lay.LICON_COLUMN_GAP_NM > merge_nm
+    assert lay.LICON_COLUMN_GAP_NM >= round(KIT.rule("licon.2") * 1000)
+
+
+# junctions
+
+@pytest.mark.parametrize("width,length,fingers,sources,drains", [
+    (1.0, 0.35, 4, 1, 1), (1.0, 0.35, 4, 3, 1), (1.5, 0.35, 3, 3, 2), (5.0, 1.0, 8, 2, 3), (0.42, 0.5, 1, 1, 1)])
+def test_junctions_match_drawing(layout, width, length, fingers, sources, drains):
+    drawn = lay.mos(layout, "n", width, length, fingers, licon_columns=sources, drain_columns=drains)
+    measured = {"as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+    for index, piece in enumerate(diffusion_regions(drawn)):
+        side = "d" if index % 2 else "s"
+        measured[f"a{side}"] += piece.area() / 1e6
+        measured[f"p{side}"] += piece.perimeter() / 1e3
+    stated = lay.mos_junctions(width, length, fingers, sources, drains)
+    print(f"W {width} L {length} x {fingers}, {sources}/{drains} columns: drawn {measured}, stated {stated}")
+    for key, value in stated.items():
+        assert value == pytest.approx(measured[key], abs=1e-6)
+
+
+def test_junctions_hand():
+    # one column: end regions 0.06 + 0.17 + 0.055 um, inner ones 0.055 + 0.17 + 0.055 um, 1 um wide
+    stated = lay.mos_junctions(1.0, 0.35, 4)
+    hand = {"as": 2 * 0.285 + 0.28, "ad": 2 * 0.28, "ps": 2 * 2.57 + 2.56, "pd": 2 * 2.56}
+    print(f"nmos_f4 with one column: stated {stated}, hand {hand}")
+    assert stated == pytest.approx(hand, abs=1e-9)
+
+
+def test_schematics_carry_drawn_junctions(tmp_path):
+    print("committed MOS schematics against the drawn junctions")
+    assert junctions.main(["--check"]) == 0
+    from veralo import netlist
+    for cell, device in cells.MOS_DEVICES.items():
+        text = netlist.netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path).read_text()
+        line = next(line for line in text.splitlines() if line.startswith("XM"))
+        fields = dict(re.findall(r"(\w+)=(\S+)", line))
+        totals = lay.mos_junctions(device["width"], device["length"], device["fingers"],
+                                   device["licon_columns"], device["drain_columns"])
+        print(f"  {cell}: {line}")
+        assert int(fields["m"]) == device["fingers"]
+        for key, total in totals.items():
+            assert float(fields[key]) * device["fingers"] == pytest.approx(total, rel=1e-5)
+
+
+def test_junction_writer_refuses_garbled(tmp_path):
+    text = (ROOT / "xschem" / "nmos_f4.sch").read_text()
+    twice = text + text[text.index("C {sky130_fd_pr/nfet_01v8_lvt.sym}"):]
+    with pytest.raises(junctions.JunctionError, match="2 instances"):
+        junctions.rewrite(twice, "nmos_f4")
+    with pytest.raises(junctions.JunctionError, match="mult=4"):
+        junctions.rewrite(text.replace("mult=4", "mult=2"), "nmos_f4")
+    with pytest.raises(junctions.JunctionError, match="0 instances"):
+        junctions.rewrite(text.replace("nfet_01v8_lvt.sym", "pfet_01v8_lvt.sym"), "nmos_f4")
+    print("  a missing schematic folder fails")
+    assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 1
+
+
+def test_junction_writer_finds_drift(tmp_path):
+    for cell in cells.MOS_DEVICES:
+        (tmp_path / f"{cell}.sch").write_text((ROOT / "xschem" / f"{cell}.sch").read_text())
+    stale = tmp_path / "pmos_f3.sch"
+    stale.write_text(re.sub(r"^ad=\S+$", "ad=0.29", stale.read_text(), flags=re.M))
+    assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 1
+    assert junctions.main(["--schematics", str(tmp_path)]) == 0
+    assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 0
+
+
+# via stack hand figure
+
+def test_stack_hand_figure(layout):
+    drawn = lay.via_stack(layout, "li", "met4", 1.0, 1.0)
+    counts = {cut: len(list(region(drawn, cut).each())) for cut in ("mcon", "via", "via2", "via3")}
+    figure = lay.stack_ohm(layout, drawn)
+    # Magic's tech file: mcon 9.3, via 4.5, via2 and via3 3.41 ohm per cut
+    hand = 9.3 / 4 + 4.5 / 9 + 3.41 / 4 + 3.41 / 4
+    print(f"li to met4, 1 x 1 um: cuts {counts}, figure {figure:.4f} ohm, hand {hand:.4f} ohm")
+    assert counts == {"mcon": 4, "via": 9, "via2": 4, "via3": 4}
+    assert figure == pytest.approx(hand, rel=1e-9)
+
+
+def test_stack_row_brackets_hand_figure(layout):
+    drawn = lay.via_stack(layout, "li", "met4", cells.STACK_UM, cells.STACK_UM)
+    figure = lay.stack_ohm(layout, drawn)
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "stack_li_m4_resistance")
+    print(f"row {row['min']} to {row['max']} ohm around the hand figure {figure:.3f} ohm")
+    assert row["min"] == pytest.approx(0.95 * figure, abs=0.005)
+    assert row["max"] == pytest.approx(1.05 * figure, abs=0.005)
+
+
+def test_stack_without_cuts_fails(layout):
+    cell = lay.new_cell(layout, "bare")
+    with pytest.raises(lay.LayoutError, match="no cut"):
+        lay.stack_ohm(layout, lay.Drawn(cell, {}))
+
+
+@pytest.mark.parametrize("text,match", [
+    ("tech\nend\n", "no extract section"),
+    ("extract\n style one\n contact mcon 9300\n contact m2c 4500\n contact m3c 3410\nend\n", "via3"),
+    ("extract\n style one\n contact mcon nine\n contact m2c 4500\n contact m3c 3410\n contact via3 3410\nend\n",
+     "'nine'"),
+    ("extract\n contact mcon 9300\nend\n", "no extract style")])
+def test_contact_reader_refuses(tmp_path, text, match):
+    path = tmp_path / "broken.tech"
+    path.write_text(text)
+    with pytest.raises(tech.KitError, match=match):
+        tech.read_magic_contacts(path)
+    print(f"  refused: {match}")
+
+
+def test_contact_reader_first_style(tmp_path):
+    path = tmp_path / "two.tech"
+    path.write_text("extract\n style low\n contact mcon 9300\n contact m2c 4500\n contact m3c 3410\n"
+                    " contact via3 3410\n style high\n contact mcon 99999\nend\n")
+    assert tech.read_magic_contacts(path)["mcon"] == pytest.approx(9.3)
+
+
+# contact study table
+
+def test_study_table_needs_every_figure():
+    figures = {(f"{name}_{row}", corner): 1.0 for name in contact_study.STUDIED for row in ("current", "cd")
+               for corner in contact_study.CORNERS}
+    area = {name: 10.0 for name in contact_study.STUDIED}
+    results = {tag: (dict(figures), area) for tag, *_ in contact_study.VARIANTS}
+    assert "nmos_f4" in contact_study.table(results)
+    del results["s3d1"][0][("pmos_f3_cd", "ff")]
+    with pytest.raises(contact_study.StudyError, match="pmos_f3_cd at ff"):
+        contact_study.table(results)
