@@ -16,26 +16,29 @@ on the same two cores, with ``/usr/bin/time``.
      - Time
      - Budget
    * - Install system packages and check the tools
-     - 2 s
+     - 3 s
      - 3 min
    * - Create ``.venv`` and install the package from PyPI
-     - 46 s
+     - 41 s
      - (part of the install budget)
-   * - pytest
-     - 8 s
+   * - pytest (221 tests)
+     - 7 s
      - 5 min
    * - Layouts and netlists (``make views``)
      - 1 s
      - 4 min
    * - Structure check (``make check-structure``)
-     - 0.3 s
+     - 0.2 s
      - (part of the layout budget)
    * - ``signoff run signoff/primitives.toml``, with its four faults
-     - 16 s
+     - 17 s
      - 6 min
    * - Total
-     - 75 s
+     - 71 s
      - 60 min
+
+``make contact-study`` is not part of CI. It signs off six variants of the MOS
+test cells and took 14 s on all eight cores of the same machine.
 
 The Debian package lists were already cached on that machine, so a machine
 that has to fetch them will take longer on the first step. The OTA, integrator

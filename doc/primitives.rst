@@ -248,8 +248,10 @@ fingers counts once. Netgen's setup for the kit drops these four properties
 before it compares devices, so they cause no LVS property error and LVS does not
 check them either. ``tests/test_contacts.py`` compares them with the drawn
 diffusion and, for one column, with Magic's figures for ``nmos_f4`` (0.85 and
-0.56 um2, 7.70 and 5.12 um). The pair and mirror schematics do not carry
-junctions yet.
+0.56 um2, 7.70 and 5.12 um). In the extracted netlists of ``signoff run
+signoff/primitives.toml`` (2026-12-19), the source and drain totals of all six
+MOS test cells equal the schematics' on each net, compared once by a script that
+is not kept. The pair and mirror schematics do not carry junctions yet.
 
 .. list-table::
    :header-rows: 1
