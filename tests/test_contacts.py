@@ -1,8 +1,6 @@
 """Source and drain contacts, drawn junctions and the via stack's hand figure"""
 
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 

@@ -277,6 +277,17 @@ def sd_contact(paint, x, width_nm, licon_columns):
     return li, cuts
 
 
+def diffusion(paint, kind, length, w):
+    """Diffusion of length x w (nm) at the origin, with its source and drain implant and lvtn."""
+    paint.box("diff", 0, 0, length, w)
+    implant = "nsdm" if kind == "n" else "psdm"
+    grow = paint.rule(f"{implant}.enclosure")
+    paint.box(implant, -grow, -grow, length + grow, w + grow)
+    vt_grow = paint.rule("lvtn.4b")
+    paint.box("lvtn", -vt_grow, -vt_grow, length + vt_grow, w + vt_grow)
+    return grow
+
+
 def finger_plan(rule, l, fingers, licon_columns, drain_columns):
     """Where a mos() row's columns and gates start (nm): contact widths, column and gate x, diffusion length."""
     to_gate, diff_end = rule("licon.11"), rule("licon.5c")
@@ -349,13 +360,7 @@ def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_c
 
     # diffusion and gates, with room between gates for the contact columns; sources have even indices
     widths, columns, gates, diff_length = finger_plan(paint.rule, l, fingers, licon_columns, drain_columns)
-    paint.box("diff", 0, 0, diff_length, w)
-
-    implant = "nsdm" if kind == "n" else "psdm"
-    grow = paint.rule(f"{implant}.enclosure")
-    paint.box(implant, -grow, -grow, diff_length + grow, w + grow)
-    vt_grow = paint.rule("lvtn.4b")
-    paint.box("lvtn", -vt_grow, -vt_grow, diff_length + vt_grow, w + vt_grow)
+    grow = diffusion(paint, kind, diff_length, w)
 
     # poly fingers and gate bar
     endcap = paint.rule("poly.8")
@@ -567,7 +572,7 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
     cell = new_cell(layout, name or f"{kind}row_{len(gates)}")
     paint = Painter(layout, cell, kit)
     w = nm(width)
-    licon, licon_space = paint.rule("licon.1"), paint.rule("licon.2")
+    licon = paint.rule("licon.1")
     to_gate, diff_end = paint.rule("licon.11"), paint.rule("licon.5c")
     li_end, li_space = paint.rule("li.5"), paint.rule("li.3")
     mcon, m1_end, m1_space = paint.rule("ct.1"), paint.rule("m1.5"), paint.rule("m1.2")
@@ -584,28 +589,14 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
         starts.append(x)
         x += nm(length) + inner
     diff_length = x - inner + outer
-    paint.box("diff", 0, 0, diff_length, w)
-    implant = "nsdm" if kind == "n" else "psdm"
-    grow = paint.rule(f"{implant}.enclosure")
-    paint.box(implant, -grow, -grow, diff_length + grow, w + grow)
-    vt_grow = paint.rule("lvtn.4b")
-    paint.box("lvtn", -vt_grow, -vt_grow, diff_length + vt_grow, w + vt_grow)
+    diffusion(paint, kind, diff_length, w)
     xs = [outer - to_gate - licon] + [s + nm(l) + to_gate for s, l in zip(starts, lengths)]
     centres = [c + licon // 2 for c in xs]
 
     # source and drain contacts
-    sd_cuts = cut_array(w, licon, licon_space, diff_end)
-    li_bottom = sd_cuts[0] - li_end
-    li_top = sd_cuts[-1] + licon + li_end
-    mcon_ys = cut_array(li_top - li_bottom, mcon, paint.rule("ct.2"), 0)
-    strip_top = li_bottom + mcon_ys[-1] + mcon + m1_end
-    strip_bottom = li_bottom + mcon_ys[0] - m1_end
     for c in xs:
-        for y in sd_cuts:
-            paint.box("licon", c, y, c + licon, y + licon)
-        paint.box("li", c, li_bottom, c + licon, li_top)
-        for y in mcon_ys:
-            paint.box("mcon", c, li_bottom + y, c + mcon, li_bottom + y + mcon)
+        _, cuts = sd_contact(paint, c, w, 1)
+    strip_top, strip_bottom = cuts.top + m1_end, cuts.bottom - m1_end
 
     # place the gate tracks clear of the diffusion and the column straps
     to_diffusion = paint.rule("licon.14") if kind == "n" else paint.rule("licon.9")
