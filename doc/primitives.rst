@@ -377,7 +377,7 @@ rows. Each row's bounds were written before its first run.
      - 1.00 to 1.05, share 0.01 or less
      - 1.0151, 1.0133, 1.0173; share 0.0022, 0.0019, 0.0025
 
-Every row is met, and the run ends in ``SIGNOFF PASS``. The MOS rows needed the
+Every row is met, and the run of 2026-12-19 ends in ``SIGNOFF PASS``. The MOS rows needed the
 extra source columns described in the next section.
 
 The stack row is the hand figure of the stack within 5 %. Magic's tech file gives
@@ -388,8 +388,8 @@ extracted 4.5297 ohm agrees within 0.01 %, so Magic's extraction of a stack is
 the sum of its cuts and the metal spreading is negligible. The row fails if a
 level is lost or the resistance doubles. A plain metal body cannot separate the
 stack's two ends, because Magic 8.3 (revision 629) ends its resistance
-extraction in a segmentation fault on any res_generic_m1 to m4 or
-res_generic_l1 (seen in four variants on this machine). ``stack_li_m4`` uses two
+extraction in a segmentation fault on a res_generic_l1, m1, m3 or m4 body (the
+four tried on this machine, each beside the same stack). ``stack_li_m4`` uses two
 equal res_xhigh_po segments instead, whose own wiring cancels in the
 difference.
 

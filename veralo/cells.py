@@ -38,7 +38,8 @@ def stack_port(layout, top, paint, port, strap, bottom, metal, x, align_top=True
 
 
 # The MOS of each MOS test cell. Three licon columns on each source and one on each drain meet the current
-# rows at ff; pmos_f3 takes a second drain column for margin (doc/primitives.rst, "Source and drain contacts").
+# rows at ff; pmos_f3 takes a second drain column for margin (layout primitives guide, "Source and drain
+# contacts").
 MOS_DEVICES = {
     "nmos_f4": dict(kind="n", width=1.0, length=0.35, fingers=4, licon_columns=3, drain_columns=1),
     "pmos_f3": dict(kind="p", width=1.5, length=0.35, fingers=3, licon_columns=3, drain_columns=2),
@@ -66,8 +67,8 @@ def stack_li_m4(layout):
 
     Branch a to b: a segment, an li lead into the stack's li, and port b on the stack's met4, so the current
     crosses every level. Branch ra to rb: the same segment and lead into an li pad alone, port rb on that li.
-    The extracted resistance of the first less that of the second is the stack's. Magic's resistance extraction
-    ends in a segmentation fault on a met1 to met4 or li resistor (res_generic_*), so the segments, which it
+    The extracted resistance of the first less that of the second is the stack's. Magic 8.3's resistance
+    extraction ends in a segmentation fault on res_generic_l1, m1, m3 and m4 bodies, so the segments, which it
     extracts, stand in for a metal body.
     """
     top = lay.new_cell(layout, "stack_li_m4")
@@ -77,7 +78,6 @@ def stack_li_m4(layout):
     size, lead = lay.nm(STACK_UM), lay.nm(STACK_LEAD_UM)
 
     # two segments side by side, each with an li lead up from its top head
-    ends = {}
     for branch, x in (("", 0), ("r", lay.nm(STACK_BRANCH_PITCH_UM))):
         terminals = lay.place(top, segment, x, 0)
         head = terminals["b"][0][1]
@@ -90,7 +90,6 @@ def stack_li_m4(layout):
             end = lay.place(top, stack, x0, y0)["top"][0][1]
             paint.label("met4", "b", end)
         paint.label("met1", f"{branch}a", terminals["a"][0][1])
-        ends[branch] = end
 
     # p-tap ring around both, as the segments' body
     box = top.bbox()
