@@ -21,7 +21,7 @@ on the same two cores, with ``/usr/bin/time``.
    * - Create ``.venv`` and install the package from PyPI
      - 41 s
      - (part of the install budget)
-   * - pytest (221 tests)
+   * - pytest (222 tests)
      - 7 s
      - 5 min
    * - Layouts and netlists (``make views``)

@@ -197,3 +197,20 @@ def test_study_table_needs_every_figure():
     del results["s3d1"][0][("pmos_f3_cd", "ff")]
     with pytest.raises(contact_study.StudyError, match="pmos_f3_cd at ff"):
         contact_study.table(results)
+
+
+def test_study_fails_on_a_bad_check_capacitor(tmp_path, monkeypatch):
+    def fake_figures(reading):
+        figures = {(f"{name}_{row}", corner): 1.0 for name in contact_study.STUDIED for row in ("current", "cd")
+                   for corner in contact_study.CORNERS}
+        figures.update({("check_10f", corner): reading for corner in contact_study.CORNERS})
+        return figures, {name: 10.0 for name in contact_study.STUDIED}
+
+    monkeypatch.setattr(contact_study, "build", lambda tag, *rest: tmp_path / f"contact_{tag}.toml")
+    for reading, status in ((10.0, 0), (10.02, 1), (5.0, 1)):
+        monkeypatch.setattr(contact_study, "run", lambda config, reading=reading: fake_figures(reading))
+        doc = tmp_path / "study.rst"
+        print(f"  check capacitor reads {reading} fF: exit {status} expected")
+        assert contact_study.main(["--root", str(tmp_path), "--doc", str(doc), "--jobs", "1"]) == status
+        assert doc.is_file() == (status == 0)
+        doc.unlink(missing_ok=True)
