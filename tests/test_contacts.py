@@ -140,12 +140,11 @@ def test_junction_writer_finds_drift(tmp_path):
 
 def test_stack_hand_figure(layout):
     drawn = lay.via_stack(layout, "li", "met4", 1.0, 1.0)
-    counts = {cut: len(list(region(drawn, cut).each())) for cut in ("mcon", "via", "via2", "via3")}
     figure = lay.stack_ohm(layout, drawn)
-    # Magic's tech file: mcon 9.3, via 4.5, via2 and via3 3.41 ohm per cut
+    # Magic's tech file: mcon 9.3, via 4.5, via2 and via3 3.41 ohm per cut; the cut counts are those of
+    # test_via_stack_layers
     hand = 9.3 / 4 + 4.5 / 9 + 3.41 / 4 + 3.41 / 4
-    print(f"li to met4, 1 x 1 um: cuts {counts}, figure {figure:.4f} ohm, hand {hand:.4f} ohm")
-    assert counts == {"mcon": 4, "via": 9, "via2": 4, "via3": 4}
+    print(f"li to met4, 1 x 1 um: figure {figure:.4f} ohm, hand {hand:.4f} ohm")
     assert figure == pytest.approx(hand, rel=1e-9)
 
 

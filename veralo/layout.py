@@ -240,10 +240,15 @@ LICON_COLUMNS_MAX = 3
 LICON_COLUMN_GAP_NM = 180
 
 
-def check_licon_columns(name, value):
-    if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= LICON_COLUMNS_MAX:
-        raise LayoutError(f"{name} = {value!r} must be a whole number from 1 to {LICON_COLUMNS_MAX} "
-                          f"(licon columns on each source and drain)")
+def check_licon_columns(licon_columns, drain_columns):
+    """Check both column counts; returns the drain's, which defaults to the source's."""
+    if drain_columns is None:
+        drain_columns = licon_columns
+    for name, value in (("licon_columns", licon_columns), ("drain_columns", drain_columns)):
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= LICON_COLUMNS_MAX:
+            raise LayoutError(f"{name} = {value!r} must be a whole number from 1 to {LICON_COLUMNS_MAX} "
+                              f"(licon columns on each source and drain)")
+    return drain_columns
 
 
 def contact_width(rule, licon_columns):
@@ -310,11 +315,8 @@ def mos_junctions(width, length, fingers, licon_columns=1, drain_columns=None, k
     Each region between gates, or between a gate and the diffusion's end, counts whole, its gate edges included,
     as Magic extracts it; a region shared by two fingers counts once.
     """
-    if drain_columns is None:
-        drain_columns = licon_columns
     check_count("fingers", fingers)
-    check_licon_columns("licon_columns", licon_columns)
-    check_licon_columns("drain_columns", drain_columns)
+    drain_columns = check_licon_columns(licon_columns, drain_columns)
     kit_tech = techmod.load(kit)
     w, l = nm(width), nm(length)
     _, _, gates, diff_length = finger_plan(lambda name: nm(kit_tech.rule(name)), l, fingers, licon_columns,
@@ -335,10 +337,7 @@ def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_c
     kit_tech = techmod.load(kit)
     check_kind(kind)
     check_count("fingers", fingers)
-    check_licon_columns("licon_columns", licon_columns)
-    if drain_columns is None:
-        drain_columns = licon_columns
-    check_licon_columns("drain_columns", drain_columns)
+    drain_columns = check_licon_columns(licon_columns, drain_columns)
     check_length("length", length)
     if kind == "p" and not tap:
         raise LayoutError("tap = False would leave the PMOS n-well without a contacted n-tap (nwell.4)")

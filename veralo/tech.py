@@ -128,7 +128,7 @@ LAYER_NAMES = (
     "li1.label", "li1.pin", "mcon.drawing", "met1.drawing", "met1.label", "met1.pin",
     "via.drawing", "met2.drawing", "met2.label", "met2.pin", "via2.drawing",
     "met3.drawing", "met3.label", "met3.pin", "via3.drawing", "met4.drawing",
-    "met4.label", "met4.pin", "met4.res", "capm.drawing", "poly.res", "urpm", "prBoundary.boundary",
+    "met4.label", "met4.pin", "capm.drawing", "poly.res", "urpm", "prBoundary.boundary",
 )
 
 # short names used in code
@@ -140,7 +140,6 @@ ALIASES = {
     "via": "via.drawing", "met2": "met2.drawing", "via2": "via2.drawing",
     "met3": "met3.drawing", "via3": "via3.drawing", "met4": "met4.drawing",
     "capm": "capm.drawing", "polyres": "poly.res", "boundary": "prBoundary.boundary",
-    "m4res": "met4.res",
 }
 
 
@@ -235,8 +234,9 @@ def read_magic_contacts(tech_path):
     if not start:
         raise KitError(f"{tech_path} has no extract section")
     section = text[start.end():]
-    section = section[:re.search(r"^end\s*$", section, re.M).start()] if re.search(r"^end\s*$", section, re.M) \
-        else section
+    end = re.search(r"^end\s*$", section, re.M)
+    if end:
+        section = section[:end.start()]
     styles = re.split(r"^\s*style\s", section, flags=re.M)
     if len(styles) < 2:
         raise KitError(f"{tech_path} has no extract style")
