@@ -7,7 +7,7 @@ CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv views layouts netlists signoff test pytest signoff-all pending doc clean check-structure \
-	contact-study
+	contact-study check-junctions
 
 all: venv views signoff
 
@@ -38,6 +38,7 @@ test: venv views
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \
+	echo "== check-junctions"; $(MAKE) --no-print-directory check-junctions || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
@@ -53,6 +54,10 @@ contact-study: venv netlists
 # Check guard rings, row dummies and pair centroids in build/gds, which make views writes
 check-structure:
 	$(RUN) -m veralo.checks.structure --gds build/gds
+
+# Compare the MOS test cells' schematic junctions with the netlists that signoff run signoff/primitives.toml extracts
+check-junctions:
+	$(RUN) -m veralo.junctions --extracted build/signoff/primitives/netlists --netlists build/netlist
 
 pending:
 	@echo "== signoff/pending (not met or not built yet)"

@@ -126,6 +126,77 @@ def test_junction_writer_refuses_garbled(tmp_path):
     assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 1
 
 
+# junctions of the schematic against an extracted netlist
+
+SCHEMATIC = """** schematic of a two-finger NMOS
+.subckt pair d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.14 as=0.49 pd=1.28 ps=1.98 m=2
+.ends
+"""
+
+# Magic swaps drain and source on the second finger and splits the port nets into labelled pieces
+EXTRACTED = """* pair, extracted by Magic
+.subckt pair d g s b
+X0 d__label0xt1 g__label1xt0 s__label2xt1 b__label3xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.14 pd=1.28
++ as=0.49 ps=1.98 w=1 l=0.35
+X1 s__label2xt0 g__label1xt1 d__label0xt0 b__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=AREA pd=1.98 as=0.14 ps=1.28 w=1 l=0.35
+Rw0 d d__label0xt1 16.8
+.ends
+"""
+
+
+def write_pair(folder, area="0.49", schematic=SCHEMATIC):
+    (folder / "schematic.spice").write_text(schematic)
+    (folder / "extracted.spice").write_text(EXTRACTED.replace("AREA", area))
+    return folder / "schematic.spice", folder / "extracted.spice"
+
+
+def test_junction_totals_by_hand(tmp_path):
+    # d: 0.14 + 0.14 um2 and 1.28 + 1.28 um; s: 0.49 + 0.49 um2 and 1.98 + 1.98 um
+    totals = junctions.read_totals(write_pair(tmp_path)[1], extracted=True)
+    print(f"  extracted totals {totals}")
+    assert totals["d"] == pytest.approx({"area": 0.28, "perimeter": 2.56})
+    assert totals["s"] == pytest.approx({"area": 0.98, "perimeter": 3.96})
+    assert set(totals) == {"d", "s"}
+    assert junctions.compare("pair", *write_pair(tmp_path)) == []
+
+
+@pytest.mark.parametrize("area,passes", [("0.4909", True), ("0.4891", True), ("0.4911", False), ("0.4889", False)])
+def test_junction_total_limit(tmp_path, area, passes):
+    problems = junctions.compare("pair", *write_pair(tmp_path, area))
+    print(f"  source area of one finger {area} against 0.49 um2: {problems or 'equal'}")
+    assert (problems == []) == passes
+    if not passes:
+        assert problems[0].startswith("pair: net s area")
+
+
+@pytest.mark.parametrize("area,schematic,message", [
+    ("x", SCHEMATIC, "not a number"),
+    ("0.49", SCHEMATIC.replace(" ad=0.14", ""), "has no ad"),
+    ("0.49", SCHEMATIC.replace("XM1 d g s b", "XM1 d g s"), "four terminals"),
+    ("0.49", "* no devices\n", "holds no MOS device"),
+    ("0.49", SCHEMATIC.replace("XM1 d g s b", "XM1 d g x b"), "net s has source or drain junctions in only one"),
+])
+def test_junction_comparison_refuses_garbled(tmp_path, area, schematic, message):
+    try:
+        problems = junctions.compare("pair", *write_pair(tmp_path, area, schematic))
+    except junctions.JunctionError as error:
+        problems = [str(error)]
+    print(f"  {problems}")
+    assert any(message in problem for problem in problems)
+
+
+def test_junction_comparison_command(tmp_path, capsys):
+    with capsys.disabled():
+        print("  --extracted on a folder with no netlists fails for every MOS test cell")
+    status = junctions.main(["--extracted", str(tmp_path), "--netlists", str(tmp_path)])
+    lines = capsys.readouterr().out.splitlines()
+    with capsys.disabled():
+        print("\n".join(f"  {line}" for line in lines))
+    assert status == 1
+    assert len(lines) == len(cells.MOS_DEVICES) and all("is missing" in line for line in lines)
+
+
 def test_junction_writer_finds_drift(tmp_path):
     for cell in cells.MOS_DEVICES:
         (tmp_path / f"{cell}.sch").write_text((ROOT / "xschem" / f"{cell}.sch").read_text())
@@ -206,7 +277,8 @@ def test_study_fails_on_a_bad_check_capacitor(tmp_path, monkeypatch):
         return figures, {name: 10.0 for name in contact_study.STUDIED}
 
     monkeypatch.setattr(contact_study, "build", lambda tag, *rest: tmp_path / f"contact_{tag}.toml")
-    for reading, status in ((10.0, 0), (10.02, 1), (5.0, 1)):
+    for reading, status in ((10.0, 0), (10.009, 0), (9.991, 0), (10.011, 1), (9.989, 1), (5.0, 1), (float("nan"), 1),
+                            (float("inf"), 1)):
         monkeypatch.setattr(contact_study, "run", lambda config, reading=reading: fake_figures(reading))
         doc = tmp_path / "study.rst"
         print(f"  check capacitor reads {reading} fF: exit {status} expected")

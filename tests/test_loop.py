@@ -64,6 +64,59 @@ def test_snr_refuses_bins_outside_the_band_and_a_bad_osr():
             loop.snr_db(record, 81, osr)
 
 
+def test_snr_record_length_limit():
+    steps = np.arange(64)
+    rng = np.random.default_rng(3)
+    record = np.sin(2 * math.pi * 5 * steps / 64) + rng.normal(0, 1e-3, 64)
+    print("64 samples at OSR 2 are measured; 32 samples are too short")
+    assert loop.snr_db(record, 5, osr=2) > 40
+    with pytest.raises(loop.LoopError, match="64 or more"):
+        loop.snr_db(record[:32], 5, osr=2)
+
+
+def test_snr_refuses_a_record_with_no_noise():
+    points = 16384
+    steps = np.arange(points)
+    tone = 0.5 * np.sin(2 * math.pi * 81 * steps / points)
+    for name, record in (("all zeros", np.zeros(points)), ("a pure coherent tone", tone)):
+        print(f"{name}: refused")
+        with pytest.raises(loop.LoopError, match="no in-band noise"):
+            loop.snr_db(record, 81)
+
+    # noise 195 dB below the tone is still measured, just inside the 200 dB floor
+    rng = np.random.default_rng(5)
+    counted = len(loop.noise_bins(points, 81))
+    sigma = math.sqrt((0.5 ** 2 / 2) * 10 ** (-195 / 10) / (2 * counted / points))
+    measured = loop.snr_db(tone + rng.normal(0, sigma, points), 81)
+    print(f"tone with white noise for 195 dB: {measured:.1f} dB")
+    assert measured == pytest.approx(195, abs=1.5)
+
+
+def test_comparator_gain_refusals_and_a_hand_value():
+    print("comparator gain: empty run, all-zero input, unequal lengths refused")
+    empty = loop.Run(amplitude=0.1, v=np.array([]), y=np.array([]), peak=np.zeros(1), quarters=np.zeros((4, 1)),
+                     bounded=True)
+    with pytest.raises(loop.LoopError, match="no comparator input"):
+        loop.comparator_gain(empty)
+    zeros = loop.Run(amplitude=0.1, v=np.ones(8), y=np.zeros(8), peak=np.zeros(1), quarters=np.zeros((4, 1)),
+                     bounded=True)
+    with pytest.raises(loop.LoopError, match="no comparator input"):
+        loop.comparator_gain(zeros)
+    short = loop.Run(amplitude=0.1, v=np.ones(8), y=np.ones(7), peak=np.zeros(1), quarters=np.zeros((4, 1)),
+                     bounded=True)
+    with pytest.raises(loop.LoopError, match="7 comparator inputs for 8 output bits"):
+        loop.comparator_gain(short)
+
+    # sign(y) = v, so E[v y]/E[y^2] = sum|y| / sum y^2 = 3 / 5; a NaN pair at the end is left out
+    run = loop.Run(amplitude=0.1, v=np.array([1.0, -1.0, 1.0, np.nan]), y=np.array([1.0, -1.0, 0.5, np.nan]),
+                   peak=np.zeros(1), quarters=np.zeros((4, 1)), bounded=True)
+    print(f"hand value 2.5/2.25 = {2.5 / 2.25:.4f}, routine {loop.comparator_gain(run):.4f}")
+    assert loop.comparator_gain(run) == pytest.approx(2.5 / 2.25)
+    run.y[1] = np.nan
+    print("a NaN input with a finite bit drops that pair only: 1.5/1.25")
+    assert loop.comparator_gain(run) == pytest.approx(1.5 / 1.25)
+
+
 # the paper's reading
 
 def test_paper_reading_in_clock_periods_diverges():
@@ -141,6 +194,30 @@ def test_closest_reading_in_both_orders():
         assert loop.closest(order) is near
     with pytest.raises(loop.LoopError):
         loop.closest([broken])
+
+
+def reading(snr, obg, verdict="stable"):
+    return loop.Candidate(0.5, 0, 0, 0, verdict=verdict, obg_effective=obg, peak_snr_db=snr)
+
+
+def test_best_reading_in_both_orders():
+    low, high = reading(60.0, 1.6), reading(70.0, 2.4)
+    unmeasured = reading(float("nan"), 1.5)
+    for order in ([low, high, unmeasured], [unmeasured, high, low]):
+        print(f"peak SNR {[c.peak_snr_db for c in order]}: best 70 dB")
+        assert loop.best_reading(order) is high
+    for bad in ([], [unmeasured]):
+        with pytest.raises(loop.LoopError, match="no reading has a peak SNR"):
+            loop.best_reading(bad)
+
+
+def test_least_stable_obg_in_both_orders():
+    gains = [reading(60.0, 1.9), reading(65.0, 1.4), reading(50.0, 1.1, "limit cycle"), reading(55.0, float("nan"))]
+    for order in (gains, gains[::-1]):
+        print(f"OBG {[c.obg_effective for c in order]}: least stable 1.4")
+        assert loop.least_stable_obg(order) == 1.4
+    with pytest.raises(loop.LoopError, match="no stable reading"):
+        loop.least_stable_obg([reading(50.0, 1.1, "diverged")])
 
 
 # synthesised loop
@@ -241,6 +318,59 @@ def test_chain_refuses_garbled_coefficients(change, message):
     print(f"chain with {change}")
     with pytest.raises(loop.LoopError, match=message):
         loop.Chain(**{**base, **change})
+
+
+@pytest.mark.parametrize("change, message", [
+    ("zeros inside", "on the unit circle"),
+    ("three zero pairs", "on the unit circle"),
+    ("extra pole", "as many poles as zeros"),
+    ("unpaired pole", "conjugate pairs"),
+    ("pole outside", "inside the unit circle"),
+    ("pole nan", "conjugate pairs"),
+    ("sixth order", "no CIFB chain matches"),
+])
+def test_realise_ct_refuses(change, message):
+    zeros, poles = loop.target_ntf(4, loop.OSR, 1.5, optimise=True)
+    pair = np.exp(1j * np.array([0.05, -0.05]))
+    edits = {
+        "zeros inside": (zeros * 0.99, poles),
+        "three zero pairs": (np.exp(1j * np.array([0.1, -0.1, 0.2, -0.2, 0.05, -0.05])), np.append(poles, [0.5, 0.5])),
+        "extra pole": (zeros, np.append(poles, 0.3)),
+        "unpaired pole": (zeros, np.array([0.7, 0.8 + 0.1j, 0.8 + 0.1j, 0.6])),
+        "pole outside": (zeros, poles * 1.5),
+        "pole nan": (zeros, np.array([0.7, 0.7, np.nan, 0.5])),
+        # a sixth-order NTF whose zeros sit on two angles passes the zero test but no four-state chain fits it
+        "sixth order": (np.append(zeros[:2], np.append(zeros[:2], pair)), np.append(poles, [0.6 + 0.1j, 0.6 - 0.1j])),
+    }
+    new_zeros, new_poles = edits[change]
+    with pytest.raises(loop.LoopError, match=message) as error:
+        loop.realise_ct(new_zeros, new_poles, 0.5)
+    print(f"{change}: {error.value}")
+
+
+def test_loop_refuses_a_bad_shape_and_a_negative_delay():
+    good = dict(a=np.zeros((2, 2)), b_in=[1, 0], b_dac=[[1], [0]], delays=(0.5,), c=[0, 1], d_dac=[0])
+    loop.Loop(**good)
+    for change, message in ((dict(a=np.zeros((2, 3))), "A must be square"),
+                            (dict(delays=(-0.01,)), "delay is negative"),
+                            (dict(delays=(0.5, 0.5)), "one delay and one feedthrough"),
+                            (dict(delays=(float("nan"),)), "not finite"),
+                            (dict(b_in=[1, 0, 0]), "must match the 2 states")):
+        print(f"loop with {change}: refused")
+        with pytest.raises(loop.LoopError, match=message):
+            loop.Loop(**{**good, **change})
+    print("delay 0 is accepted")
+    loop.Loop(**{**good, "delays": (0.0,)})
+
+
+def test_simulate_refuses_a_bad_amplitude(chain):
+    built = loop.chain_loop(chain)
+    for amplitude in (-0.01, float("nan"), float("inf")):
+        print(f"amplitude {amplitude}: refused")
+        with pytest.raises(loop.LoopError, match="amplitude"):
+            loop.simulate(built, amplitude, points=64)
+    print("amplitude 0 runs")
+    assert loop.simulate(built, 0.0, points=64).v.size == 64
 
 
 def test_chain_options_refused(chain):

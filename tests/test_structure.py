@@ -9,6 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from veralo import cells
+from veralo import layout as lay
 from veralo import tech
 from veralo.checks import structure
 
@@ -58,17 +59,26 @@ def gate_head(sketch, x, level, bus=None):
     sketch.box("met1", left, level - 100, right, level + 270)
 
 
-def row(sketch, pattern, x0=0, y0=0, shifts=None):
+def row(sketch, pattern, x0=0, y0=0, shifts=None, height=HEIGHT, well=None, lengths=None):
     """A row of gates on one diffusion with a tap strip below it.
 
     Letters: A, B, C active gates on their own nets, b a B gate tied to the drain on its right,
-    D a dummy tied to the tap by poly-licon-li, M a dummy tied by li-mcon-met1, F a floating gate
-    labelled like the tap. Returns the x span of each net's met1 bus.
+    D a dummy tied to the tap by poly-licon-li, M a dummy tied by li-mcon-met1, T a dummy tied on met5,
+    F a floating gate labelled like the tap. height is the finger width (nm). well puts an n-well over
+    the "row", the "tap" strip or "both". lengths gives a D dummy another gate length (nm) by its index.
+    Returns the x span of each net's met1 bus.
     """
     shifts = shifts or {}
+    lengths = lengths or {}
     xs = [x0 + FIRST + i * PITCH + shifts.get(i, 0) for i in range(len(pattern))]
     right = x0 + FIRST + (len(pattern) - 1) * PITCH + LENGTH + FIRST
-    sketch.box("diff", x0, y0, right, y0 + HEIGHT)
+    sketch.box("diff", x0, y0, right, y0 + height)
+    raise_by = height - HEIGHT
+    wells = {"row": (x0 - 300, y0 - 300, right + 300, y0 + height + 300),
+             "tap": (x0 - 700, y0 - 1600, right + 700, y0 - 800),
+             "both": (x0 - 700, y0 - 1600, right + 700, y0 + height + 300)}
+    if well:
+        sketch.box("nwell", *wells[well])
 
     # tap strip with li over it and contacts along it
     sketch.box("tap", x0 - 500, y0 - 1400, right + 500, y0 - 1000)
@@ -84,12 +94,12 @@ def row(sketch, pattern, x0=0, y0=0, shifts=None):
         members = [x for x, letter in zip(xs, pattern) if letter.upper() == net]
         buses[net] = (min(members), max(members) + LENGTH)
 
-    for x, letter in zip(xs, pattern):
+    for index, (x, letter) in enumerate(zip(xs, pattern)):
         net = letter.upper() if letter in "ABCb" else letter
-        level = y0 + LEVELS.get(net, 0)
+        level = y0 + LEVELS.get(net, 0) + raise_by
         bottom = y0 - 700 if letter == "D" else y0 - 200
-        top = y0 + HEIGHT + 200 if letter == "D" else level + 220
-        sketch.box("poly", x, bottom, x + LENGTH, top)
+        top = y0 + height + 200 if letter == "D" else level + 220
+        sketch.box("poly", x, bottom, x + lengths.get(index, LENGTH), top)
         if letter in "ABCb":
             gate_head(sketch, x, level, buses[net])
         if letter == "b":
@@ -104,6 +114,11 @@ def row(sketch, pattern, x0=0, y0=0, shifts=None):
             gate_head(sketch, x, level)
             sketch.box("met1", x, y0 - 1400, x + LENGTH, level + 270)
             sketch.cut("mcon", x + 90, y0 - 1285)
+        if letter == "T":
+            gate_head(sketch, x, level)
+            pillar(sketch, x, level, "met1", "met5")
+            pillar(sketch, x, y0 - 1285, "li", "met5")
+            sketch.box("met5", x, y0 - 1350, x + 300, level + 235)
         if letter == "F":
             gate_head(sketch, x, level)
             sketch.box("met1.pin", x, level - 100, x + LENGTH, level + 270)
@@ -111,17 +126,41 @@ def row(sketch, pattern, x0=0, y0=0, shifts=None):
     return buses
 
 
+def pillar(sketch, x, y, bottom, top):
+    """A 0.3 um pad on every conductor from bottom to top at a contact row starting at y, with a cut between each."""
+    stack = ("li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+    for index, name in enumerate(stack[stack.index(bottom):stack.index(top) + 1], stack.index(bottom)):
+        if index % 2:
+            sketch.box(name, x + 75, y + 10, x + 225, y + 160)
+        else:
+            sketch.box(name, x, y - 65, x + 300, y + 235)
+
+
 def bridge(sketch, x, lower, upper, metal):
     """Join two met1 buses whose contact rows start at y lower and upper, through a stack to metal."""
-    stack = ("met1", "via", "met2", "via2", "met3", "via3", "met4")
-    top = stack.index(metal)
     for y in (lower, upper):
-        for index, name in enumerate(stack[:top + 1]):
-            if index % 2:
-                sketch.box(name, x + 75, y + 10, x + 225, y + 160)
-            else:
-                sketch.box(name, x, y - 65, x + 300, y + 235)
+        pillar(sketch, x, y, "met1", metal)
     sketch.box(metal, x, lower - 65, x + 300, upper + 235)
+
+
+def resistor(sketch, x, low, high):
+    """A vertical poly resistor with its heads contacted to met1 at rows starting at y low and high."""
+    sketch.box("poly", x, low - 120, x + LENGTH, high + 290)
+    sketch.box("polyres", x, low + 400, x + LENGTH, high - 230)
+    for y in (low, high):
+        gate_head(sketch, x, y)
+
+
+def capacitor(sketch, plate, x, y):
+    """A MIM unit with its met3 plate over the box plate and its capm top joined on met4 to a pad at (x, y)."""
+    left, bottom, right, top = plate
+    sketch.box("met3", *plate)
+    sketch.box("capm", left + 500, bottom + 500, right - 500, top - 500)
+    middle_x, middle_y = (left + right) // 2, (bottom + top) // 2
+    sketch.box("via3", middle_x - 75, middle_y - 75, middle_x + 75, middle_y + 75)
+    sketch.box("met4", left + 500, bottom + 500, right - 500, top - 500)
+    sketch.box("met4", min(x, middle_x), middle_y - 65, max(x, middle_x) + 300, middle_y + 235)
+    sketch.box("met4", x, min(y, middle_y) - 65, x + 300, max(y, middle_y) + 235)
 
 
 def device(sketch, x, y):
@@ -145,6 +184,12 @@ def ring(sketch, left, bottom, right, top, width=410, gap=None):
         sketch.box("tap", *side)
     for x in range(left, right - 170, 340):
         sketch.cut("licon", x, outer[1] + 120)
+
+
+def placed_cell(sketch, name):
+    """A test cell of veralo.cells drawn into the sketch's layout and placed in its top cell."""
+    built = cells.CELLS[name](sketch.layout)
+    sketch.cell.insert(kdb.CellInstArray(built.cell_index(), kdb.Trans()))
 
 
 def run(sketch, folder, expect):
@@ -185,7 +230,21 @@ def test_ring_misses_a_device(tmp_path):
     verdict = run(sketch, tmp_path, {"ring"})
     assert not verdict.passed
     assert "guard ring is not a closed loop of tap" not in verdict.line()
-    assert "holds 1 of 2 gates" in verdict.line() and "(4.500, 0.500) um" in verdict.line()
+    assert "closed p-tap loop holds 1 of 2 NMOS gates" in verdict.line() and "(4.500, 0.500) um" in verdict.line()
+
+
+@pytest.mark.parametrize("first", ["two", "one"])
+def test_ring_keeps_the_loop_with_most_gates(tmp_path, first):
+    print(f"two closed rings, around two devices and around one, the ring around {first} drawn first")
+    sketch = Sketch(f"ring_most_{first}")
+    rings = {"two": lambda: ring(sketch, -800, -800, 4200, 1800), "one": lambda: ring(sketch, 6200, -800, 8800, 1800)}
+    for x in (0, 2200, 7000):
+        device(sketch, x, 0)
+    for name in (first, "one" if first == "two" else "two"):
+        rings[name]()
+    verdict = run(sketch, tmp_path, {"ring"})
+    assert not verdict.passed
+    assert "closed p-tap loop holds 2 of 3 NMOS gates: no loop encloses the gate at (7.500, 0.500) um" in verdict.line()
 
 
 def test_no_ring(tmp_path):
@@ -354,6 +413,325 @@ def test_pair_centroid_limit(tmp_path, upright, shift, passes):
         assert f"pair gate centroids differ by dx {dx} nm, dy {dy} nm" in verdict.line()
 
 
+# pair halves wherever their gates lie
+
+def join_bus(sketch, net, left, right):
+    """A met1 bar at the bus level of net from x left to right."""
+    sketch.box("met1", left, LEVELS[net] - 100, right, LEVELS[net] + 270)
+
+
+def test_pair_halves_outside_the_row(tmp_path):
+    print("D A B B A D with a D A D diffusion 12 um right and a D B D diffusion 9 um left, joined on met1")
+    sketch = Sketch("pair_outside")
+    main = row(sketch, "DABBAD")
+    right = row(sketch, "DAD", x0=12000)
+    left = row(sketch, "DBD", x0=-9000)
+    join_bus(sketch, "A", main["A"][1] - 10, right["A"][0] + 10)
+    join_bus(sketch, "B", left["B"][1] - 10, main["B"][0] + 10)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert not verdict.passed
+    assert "pair gate centroids differ by dx 7000 nm, dy 0 nm" in verdict.line()
+
+
+@pytest.mark.parametrize("extra", ["A", "B"])
+def test_pair_unequal_halves(tmp_path, extra):
+    print(f"D A B B A D with one more {extra} gate on a D {extra} D diffusion joined on met1")
+    sketch = Sketch(f"pair_more_{extra}")
+    main = row(sketch, "DABBAD")
+    side = row(sketch, f"D{extra}D", x0=9000)
+    join_bus(sketch, extra, main[extra][1] - 10, side[extra][0] + 10)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert not verdict.passed
+    assert "pair halves hold 2 and 3 gates; they must be equal" in verdict.line()
+
+
+def test_pair_aba(tmp_path):
+    print("row D A B A D: one B between two A, centred but unequal")
+    sketch = Sketch("pair_aba")
+    row(sketch, "DABAD")
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert not verdict.passed
+    assert "pair halves hold 1 and 2 gates" in verdict.line()
+
+
+@pytest.mark.parametrize("wide", ["A", "B"])
+def test_pair_unequal_gate_area(tmp_path, wide):
+    print(f"D A B B A D, a D A D and a D B D beside it, the {wide} one 1.5 um wide")
+    sketch = Sketch(f"pair_wide_{wide}")
+    main = row(sketch, "DABBAD")
+    sides = {}
+    for net, x0 in (("A", 9000), ("B", -6000)):
+        sides[net] = row(sketch, f"D{net}D", x0=x0, height=1500 if net == wide else HEIGHT)
+    # the wider side row raises its contacts by 0.5 um, so its bus comes down on a strap
+    level = LEVELS[wide] + 500
+    span = sides[wide][wide]
+    sketch.box("met1", span[0], LEVELS[wide] - 100, span[1], level + 270)
+    join_bus(sketch, "A", main["A"][1] - 10, sides["A"]["A"][0] + 10)
+    join_bus(sketch, "B", sides["B"]["B"][1] - 10, main["B"][0] + 10)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert not verdict.passed
+    assert "pair halves hold 1.0500 and 1.2250 um2 of gate" in verdict.line()
+
+
+# row direction from the gates
+
+ROTATIONS = {"R0": (kdb.Trans.R0, "right"), "R90": (kdb.Trans.R90, "top"), "R180": (kdb.Trans.R180, "left"),
+             "R270": (kdb.Trans.R270, "bottom")}
+
+
+@pytest.mark.parametrize("turn", ROTATIONS)
+def test_tall_row_every_way_up(tmp_path, turn):
+    print(f"D A B B A D with 8 um fingers, longer than the row, turned {turn}")
+    sketch = Sketch(f"tall_{turn}")
+    row(sketch, "DABBAD", height=8000)
+    sketch.cell.transform(kdb.Trans(ROTATIONS[turn][0]))
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert verdict.passed
+    assert verdict.summary == "1 matched row with end dummies; pair centroids 0 nm, 0 nm apart"
+
+
+@pytest.mark.parametrize("turn", ROTATIONS)
+def test_tall_row_missing_dummy(tmp_path, turn):
+    end = ROTATIONS[turn][1]
+    print(f"D A B B A with 8 um fingers turned {turn}: the missing dummy is at the {end} end")
+    sketch = Sketch(f"tall_open_{turn}")
+    row(sketch, "DABBA", height=8000)
+    sketch.cell.transform(kdb.Trans(ROTATIONS[turn][0]))
+    verdict = run(sketch, tmp_path, {"rows"})
+    assert not verdict.passed
+    lacks = [side for side in ("left", "right", "bottom", "top") if f"lacks a dummy at its {side} end" in verdict.line()]
+    assert lacks == [end]
+
+
+@pytest.mark.parametrize("sides,axis", [(("top",), "x"), (("bottom", "top"), "x"), (("left",), "y"),
+                                        (("left", "right"), "y"), ((), None), (("top", "right"), None)])
+def test_row_axis_from_running_poly(sides, axis):
+    print(f"poly leaves a 350 x 1000 nm gate on {', '.join(sides) or 'no side'}: row axis {axis}")
+    box = kdb.Box(0, 0, 350, 1000)
+    stubs = {"top": kdb.Box(0, 1000, 350, 1200), "bottom": kdb.Box(0, -200, 350, 0),
+             "left": kdb.Box(-200, 0, 0, 1000), "right": kdb.Box(350, 0, 550, 1000)}
+    runner = kdb.Region([stubs[side] for side in sides])
+    assert structure.row_axis(box, runner, 2) == axis
+
+
+# dummies tie to the tap of their own well
+
+@pytest.mark.parametrize("well,passes,about", [
+    (None, True, "NMOS row, dummies on the p-tap"),
+    ("tap", False, "NMOS row, dummies on an n-tap"),
+    ("row", False, "PMOS row, dummies on a p-tap outside its n-well"),
+    ("both", True, "PMOS row, dummies on the n-tap of its own n-well"),
+])
+def test_dummy_needs_its_own_tap(tmp_path, well, passes, about):
+    print(about)
+    sketch = Sketch(f"tie_{well}")
+    row(sketch, "DABBAM", well=well)
+    verdict = run(sketch, tmp_path, {"rows"})
+    assert verdict.passed == passes
+    if not passes:
+        assert "lacks a dummy at its left end" in verdict.line()
+        assert "lacks a dummy at its right end" in verdict.line()
+
+
+@pytest.mark.parametrize("well,tap,passes", [(None, "p-tap", True), ("both", "n-tap", False),
+                                              ("row", "p-tap", False)])
+def test_ring_of_the_gates_own_tap(tmp_path, well, tap, passes):
+    device_kind = "PMOS" if well == "row" else "NMOS"
+    print(f"{device_kind} device inside a closed {tap} ring: {'passes' if passes else 'fails'}")
+    sketch = Sketch(f"ring_kind_{well}")
+    device(sketch, 0, 0)
+    ring(sketch, -800, -800, 1800, 1800)
+    if well == "both":
+        # an n-well frame under the ring alone, so the device inside stays NMOS
+        for frame in ((-1500, -1500, 2500, -500), (-1500, 1500, 2500, 2500), (-1500, -500, -500, 1500),
+                      (1500, -500, 2500, 1500)):
+            sketch.box("nwell", *frame)
+    if well == "row":
+        sketch.box("nwell", -300, -300, 1300, 1300)
+    verdict = run(sketch, tmp_path, {"ring"})
+    assert verdict.passed == passes
+    if not passes:
+        assert f"closed {'p-tap' if well == 'both' else 'n-tap'} loop holds 0 of 1" in verdict.line()
+
+
+@pytest.mark.parametrize("index,length,passes", [(0, 350, True), (0, 345, False), (5, 345, False), (5, 150, False),
+                                                 (0, 355, False)])
+def test_dummy_length_matches_its_neighbour(tmp_path, index, length, passes):
+    end = "left" if index == 0 else "right"
+    print(f"D A B B A D with the {end} dummy {length} nm long beside 350 nm gates: {'passes' if passes else 'fails'}")
+    sketch = Sketch(f"dummy_length_{index}_{length}")
+    row(sketch, "DABBAD", lengths={index: length})
+    verdict = run(sketch, tmp_path, {"rows"})
+    assert verdict.passed == passes
+    if not passes:
+        assert f"gate row's dummy at its {end} end is {length} nm long where the gate beside it is 350 nm" \
+            in verdict.line()
+
+
+def test_dummy_at_a_wider_spacing(tmp_path):
+    print("D A B B A D with the right dummy 0.3 um further out than the finger pitch: expected to fail")
+    sketch = Sketch("dummy_far")
+    row(sketch, "DABBAD", shifts={5: 300})
+    verdict = run(sketch, tmp_path, {"rows"})
+    assert not verdict.passed
+
+
+# weaknesses the primitives' note named
+
+def test_dummies_on_their_own_diffusion(tmp_path):
+    print("A B B A row with each dummy on a diffusion of its own: the end units see a diffusion edge, so it fails")
+    sketch = Sketch("dummy_islands")
+    row(sketch, "ABBA")
+    row(sketch, "D", x0=-1700)
+    row(sketch, "D", x0=4700)
+    verdict = run(sketch, tmp_path, {"rows"})
+    assert not verdict.passed
+    assert "lacks a dummy at its left end" in verdict.line() and "lacks a dummy at its right end" in verdict.line()
+
+
+def test_dummy_tied_on_met5(tmp_path):
+    print("D A B B A T: the right dummy reaches the tap through a stack up to met5")
+    sketch = Sketch("tie_met5")
+    row(sketch, "DABBAT")
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert verdict.passed
+
+
+# capacitors and resistors are breaks in the trace
+
+def test_resistor_between_the_halves(tmp_path):
+    print("D A B B A D with a poly resistor from bus A to bus B, as a sense resistor would be")
+    sketch = Sketch("res_between")
+    buses = row(sketch, "DABBAD")
+    resistor(sketch, 8000, LEVELS["B"], 3000)
+    join_bus(sketch, "B", buses["B"][1] - 10, 8000 + LENGTH)
+    join_bus(sketch, "A", buses["A"][1] - 10, 7700)
+    sketch.box("met1", 7400, LEVELS["A"] - 100, 7700, 3270)
+    sketch.box("met1", 7400, 2900, 8000 + LENGTH, 3270)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert verdict.passed
+
+
+def test_resistor_from_a_half_to_the_tap(tmp_path):
+    print("D A B B A D with a poly resistor from bus A down to the tap: A stays an active gate")
+    sketch = Sketch("res_to_tap")
+    buses = row(sketch, "DABBAD")
+    resistor(sketch, 8000, -1285, LEVELS["A"])
+    sketch.box("li", 6800, -1400, 8000 + LENGTH, -1000)
+    join_bus(sketch, "A", buses["A"][1] - 10, 8000 + LENGTH)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert verdict.passed
+
+
+@pytest.mark.parametrize("far", ["B", "tap"])
+def test_capacitor_from_a_half(tmp_path, far):
+    print(f"D A B B A D with a MIM unit from bus A to {'bus B' if far == 'B' else 'the tap'}")
+    sketch = Sketch(f"mim_to_{far}")
+    buses = row(sketch, "DABBAD")
+    pillar(sketch, buses["A"][0], LEVELS["A"], "met1", "met3")
+    sketch.box("met3", buses["A"][0], LEVELS["A"], buses["A"][0] + 300, 4500)
+    if far == "B":
+        x, y = buses["B"][1] - 300, LEVELS["B"]
+        pillar(sketch, x, y, "met1", "met4")
+    else:
+        x, y = 7000, -1285
+        sketch.box("li", 6800, -1400, 7300, -1000)
+        pillar(sketch, x, y, "li", "met4")
+    capacitor(sketch, (500, 4000, 3500, 7000), x, y)
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert verdict.passed
+
+
+# MIM arrays and resistor rows
+
+def mim_cell(name, dummies=True, edit=None):
+    sketch = Sketch(name)
+    drawn = lay.mim_array(sketch.layout, 5.0, 5.0, 2, 3, dummies=dummies, name=f"{name}_array")
+    lay.place(sketch.cell, drawn)
+    sketch.cell.flatten(True)
+    if edit:
+        edit(sketch)
+    return sketch
+
+
+def drop_corner_unit(sketch):
+    capm = sketch.index("capm")
+    corner = min(sketch.cell.shapes(capm).each(), key=lambda shape: (shape.box.left, shape.box.bottom))
+    sketch.cell.shapes(capm).erase(corner)
+
+
+def cut_dummy_ties(sketch):
+    """Leave out every via3 that is not over capm, so no dummy's top plate reaches the bottom plate."""
+    capm = kdb.Region(sketch.cell.shapes(sketch.index("capm")))
+    via3 = sketch.index("via3")
+    for shape in list(sketch.cell.shapes(via3).each()):
+        if (kdb.Region(shape.polygon) & capm).is_empty():
+            sketch.cell.shapes(via3).erase(shape)
+
+
+@pytest.mark.parametrize("about,options,passes,found", [
+    ("2 x 3 units in a ring of dummies", dict(), True, "6 MIM units inside a ring of 14 dummies"),
+    ("2 x 3 units without dummies", dict(dummies=False), False, "the dummy ring is open"),
+    ("one corner dummy left out", dict(edit=drop_corner_unit), False, "the dummy ring is open"),
+    ("dummy ties cut, so the ring units join the top net", dict(edit=cut_dummy_ties), False, "the dummy ring is open"),
+])
+def test_mim_dummy_ring(tmp_path, about, options, passes, found):
+    print(about)
+    sketch = mim_cell("mim_ring", **options)
+    verdict = run(sketch, tmp_path, {"mim"})
+    assert verdict.passed == passes
+    assert found in verdict.line()
+
+
+def test_mim_expected_where_there_is_none(tmp_path):
+    print("MIM array expected in a cell of gates")
+    sketch = Sketch("mim_none")
+    row(sketch, "DABBAD")
+    verdict = run(sketch, tmp_path, {"mim"})
+    assert not verdict.passed and "no MIM array" in verdict.line()
+
+
+def test_resistor_chain_cell(tmp_path):
+    print("res_xhigh_chain as built: segments between dummies tied to the ring")
+    sketch = Sketch("chain_as_built")
+    placed_cell(sketch, "res_xhigh_chain")
+    verdict = run(sketch, tmp_path, {"resistors"})
+    assert verdict.passed and verdict.summary == "1 resistor row with end dummies"
+
+
+@pytest.mark.parametrize("about,dummies,ring_tie,ends", [
+    ("four segments without dummies", False, True, ["left", "right"]),
+    ("four segments with dummies that are not tied to the tap", True, False, ["left", "right"]),
+])
+def test_resistor_row_ends(tmp_path, about, dummies, ring_tie, ends):
+    print(about)
+    sketch = Sketch("res_row")
+    chain = lay.xhigh_segments(sketch.layout, 0.69, 2.0, 4, dummies=dummies, name="res_row_chain")
+    lay.place(sketch.cell, chain)
+    if ring_tie:
+        box = chain.box()
+        outline = tuple(v / 1000 for v in (box.left, box.bottom, box.right, box.top))
+        lay.place(sketch.cell, lay.guard_ring(sketch.layout, outline, contents=outline, name="res_row_ring",
+                                             spacing=KIT.rule("poly.9.diff")))
+    verdict = run(sketch, tmp_path, {"resistors"})
+    assert not verdict.passed
+    lacks = [side for side in ("left", "right") if f"resistor row lacks a dummy at its {side} end" in verdict.line()]
+    assert lacks == ends
+
+
+def test_resistor_dummy_of_another_size(tmp_path):
+    print("res_xhigh_chain with its right dummy drawn 0.2 um shorter")
+    sketch = Sketch("chain_short_dummy")
+    placed_cell(sketch, "res_xhigh_chain")
+    sketch.cell.flatten(True)
+    marker = sketch.index("polyres")
+    rightmost = max(sketch.cell.shapes(marker).each(), key=lambda shape: shape.box.left)
+    box = rightmost.box
+    sketch.cell.shapes(marker).replace(rightmost, kdb.Box(box.left, box.bottom + 200, box.right, box.top))
+    verdict = run(sketch, tmp_path, {"resistors"})
+    assert not verdict.passed and "bodies of 2 sizes" in verdict.line()
+
+
 # files
 
 def test_missing_file(tmp_path):
@@ -399,6 +777,7 @@ def test_command_line(tmp_path, monkeypatch, capsys):
         device(sketch, 0, 0)
         ring(sketch, -800, -800, 1800, 1800, gap=gap)
         sketch.write(tmp_path)
+    monkeypatch.setattr(cells, "CELLS", {"good": None, "open": None})
     monkeypatch.setattr(cells, "STRUCTURE", {"good": {"ring"}, "open": {"ring"}})
     status = structure.main(["--gds", str(tmp_path), "good", "open"])
     lines = capsys.readouterr().out.splitlines()
@@ -408,6 +787,29 @@ def test_command_line(tmp_path, monkeypatch, capsys):
     assert lines[0] == "structure good: PASS (ring closed around 1 gate)"
     assert lines[1].startswith("structure open: FAIL guard ring is not a closed loop of tap")
     assert len(lines) == 2
+
+
+def test_entry_without_a_cell(tmp_path, monkeypatch, capsys):
+    with capsys.disabled():
+        print("a structure entry whose cell was renamed in CELLS")
+    sketch = Sketch("good")
+    device(sketch, 0, 0)
+    ring(sketch, -800, -800, 1800, 1800)
+    sketch.write(tmp_path)
+    monkeypatch.setattr(cells, "CELLS", {"good": None, "nmirror_renamed": None})
+    monkeypatch.setattr(cells, "STRUCTURE", {"good": {"ring"}, "nmirror": {"rows"}})
+    status = structure.main(["--gds", str(tmp_path), "good"])
+    lines = capsys.readouterr().out.splitlines()
+    with capsys.disabled():
+        print("\n".join(f"  {line}" for line in lines) + f"\n  exit {status}")
+    assert status == 1
+    assert lines == ["structure nmirror: FAIL the entry in veralo.cells.STRUCTURE names no cell of veralo.cells.CELLS",
+                     "structure good: PASS (ring closed around 1 gate)"]
+
+
+def test_every_entry_names_a_cell():
+    print(f"structure entries {sorted(cells.STRUCTURE)} against the test cells")
+    assert set(cells.STRUCTURE) <= set(cells.CELLS)
 
 
 def test_command_line_process(tmp_path):

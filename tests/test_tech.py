@@ -59,10 +59,13 @@ def kit_at(monkeypatch):
     tech.load.cache_clear()
 
 
+KIT_FILES = ("klayout/tech/sky130A.lyp", "klayout/drc/sky130A_mr.drc", "magic/sky130A.tech", "magic/sky130A.tcl")
+
+
 def copy_kit(tmp_path):
     source = tech.kit_root("sky130A") / "libs.tech"
     target = tmp_path / "sky130A" / "libs.tech"
-    for part in ("klayout/tech/sky130A.lyp", "klayout/drc/sky130A_mr.drc", "magic/sky130A.tech"):
+    for part in KIT_FILES:
         (target / part).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source / part, target / part)
     return target
@@ -101,7 +104,30 @@ def test_garbled_kit_file_fails(kit_at, tmp_path, part, old, new, message):
     print(f"{part} garbled: {error.value}")
 
 
-@pytest.mark.parametrize("part", ["klayout/tech/sky130A.lyp", "klayout/drc/sky130A_mr.drc", "magic/sky130A.tech"])
+def test_copied_kit_loads(kit_at, tmp_path):
+    copy_kit(tmp_path)
+    kit_at(tmp_path)
+    kit = tech.load("sky130A")
+    print(f"copied kit: cap_mim_m3_1 wmax {kit.rule('mim.wmax')} um")
+    assert kit.rule("mim.wmax") == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults", "proc sky130::sky130_fd_pr__cap_mim_m3_1_default",
+     "no defaults for sky130_fd_pr__cap_mim_m3_1"),
+    ("lmax 30.0 wmax 30.0 dc 0 bconnect", "lmax 30.0 dc 0 bconnect", "states no wmax for sky130_fd_pr__cap_mim_m3_1"),
+    ("lmax 30.0 wmax 30.0 dc 0 bconnect", "lmax 30.0 wmax thirty dc 0 bconnect", "gives 'thirty' as the wmax"),
+])
+def test_garbled_generator_fails(kit_at, tmp_path, old, new, message):
+    target = copy_kit(tmp_path)
+    edit(target / "magic/sky130A.tcl", old, new)
+    kit_at(tmp_path)
+    with pytest.raises(tech.KitError, match=message) as error:
+        tech.load("sky130A")
+    print(f"sky130A.tcl garbled: {error.value}")
+
+
+@pytest.mark.parametrize("part", KIT_FILES)
 def test_missing_kit_file_fails(kit_at, tmp_path, part):
     target = copy_kit(tmp_path)
     (target / part).unlink()

@@ -217,13 +217,16 @@ CELLS = {
 }
 
 
-# what the structure check expects in each cell: a closed guard ring, matched rows with end dummies, a pair
+# what the structure check expects in each cell: a closed guard ring, matched rows with end dummies, a pair,
+# a MIM array in a ring of dummies, resistor rows with end dummies
 STRUCTURE = {
     "nmos_ring": {"ring"},
     "pair_abba": {"ring", "pair"},
     "pair_2d": {"ring", "pair"},
     "nmirror": {"rows"},
     "pmirror": {"rows"},
+    "mim_4x4": {"mim"},
+    "res_xhigh_chain": {"resistors"},
 }
 
 

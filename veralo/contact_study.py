@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import math
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -87,6 +88,15 @@ def run(config):
     return figures, area
 
 
+def check_capacitor(results):
+    """Every variant's 10 fF check capacitor must read 10 fF within 0.01 fF at every corner."""
+    for tag, (figures, _) in results.items():
+        for corner in CORNERS:
+            check = figures.get(("check_10f", corner))
+            if check is None or not math.isfinite(check) or abs(check - CHECK_FF) > 0.01:
+                raise StudyError(f"contact_{tag}: the 10 fF check capacitor reads {check} at {corner}")
+
+
 def table(results):
     """The study as an RST table, one row per cell and variant."""
     head = ["cell", "contacts", "ratio tt", "ratio ss", "ratio ff", "Cd tt (fF)", "Cd ss (fF)", "Cd ff (fF)",
@@ -129,11 +139,7 @@ def main(argv=None):
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = dict(zip(configs, pool.map(run, configs.values())))
-        for tag, (figures, _) in results.items():
-            for corner in CORNERS:
-                check = figures.get(("check_10f", corner))
-                if check is None or abs(check - CHECK_FF) > 0.01:
-                    raise StudyError(f"contact_{tag}: the 10 fF check capacitor reads {check} at {corner}")
+        check_capacitor(results)
         text = table(results)
     except StudyError as error:
         print(f"contact study FAILED: {error}", file=sys.stderr)

@@ -23,6 +23,9 @@ BOUND_GROWTH = 4.0
 BOUND_CEILING = 1e6
 NOISE_FLOOR_DBFS = -40.0
 
+# a record whose in-band noise lies this far below its tone holds only rounding, not noise
+NOISELESS_DB = 200.0
+
 
 class LoopError(ValueError):
     """A loop model input that is missing, garbled or outside what the model accepts."""
@@ -87,10 +90,13 @@ class Loop:
         size = self.a.shape[0]
         if self.a.shape != (size, size):
             raise LoopError(f"{self.name}: A must be square, got {self.a.shape}")
-        self.b_in = np.asarray(self.b_in, dtype=float).reshape(size)
-        self.b_dac = np.asarray(self.b_dac, dtype=float).reshape(size, -1)
-        self.c = np.asarray(self.c, dtype=float).reshape(size)
-        self.d_dac = np.asarray(self.d_dac, dtype=float).reshape(-1)
+        try:
+            self.b_in = np.asarray(self.b_in, dtype=float).reshape(size)
+            self.b_dac = np.asarray(self.b_dac, dtype=float).reshape(size, -1)
+            self.c = np.asarray(self.c, dtype=float).reshape(size)
+            self.d_dac = np.asarray(self.d_dac, dtype=float).reshape(-1)
+        except ValueError as error:
+            raise LoopError(f"{self.name}: b_in, b_dac and c must match the {size} states of A ({error})") from None
         self.delays = tuple(float(t) for t in self.delays)
         if len(self.delays) != self.b_dac.shape[1] or self.d_dac.size != len(self.delays):
             raise LoopError(f"{self.name}: one delay and one feedthrough are needed per DAC path")
@@ -315,8 +321,9 @@ def snr_db(record, signal_bin, osr=OSR):
     power = spectrum(record)
     noise = float(np.sum(power[noise_bins(points, signal_bin, osr)]))
     tone = float(np.sum(power[signal_bin - 1:signal_bin + 2]))
-    if noise <= 0:
-        raise LoopError("the record has no in-band noise; SNR is undefined")
+    if noise <= 0 or noise <= tone * 10 ** (-NOISELESS_DB / 10):
+        raise LoopError(f"the record has no in-band noise above rounding (SNR over {NOISELESS_DB:g} dB); "
+                        f"SNR is undefined")
     return 10 * math.log10(tone / noise)
 
 
@@ -569,6 +576,14 @@ def realise_ct(zeros, poles, delay=0.5, name="cifb", fit=40):
     """CIFB chain with NRZ DACs delayed by delay, whose sampled pulse response matches L(z)."""
     if not 0 < delay <= 1:
         raise LoopError(f"the excess loop delay must lie in (0, 1] clock period, got {delay}")
+    zeros, poles = np.atleast_1d(zeros), np.atleast_1d(poles)
+    if zeros.size != poles.size:
+        raise LoopError(f"the NTF needs as many poles as zeros, got {poles.size} poles and {zeros.size} zeros")
+    for name, roots in (("zeros", zeros), ("poles", poles)):
+        if not np.all(np.isfinite(roots)) or np.max(np.abs(np.imag(np.poly(roots)))) > 1e-9:
+            raise LoopError(f"the NTF {name} must be finite and come in conjugate pairs, got {roots}")
+    if np.any(np.abs(poles) >= 1):
+        raise LoopError(f"the NTF poles must lie inside the unit circle, got {poles}")
     angles = sorted({round(abs(float(np.angle(q))), 12) for q in zeros})
     if len(angles) > 2 or any(abs(abs(q) - 1) > 1e-9 for q in zeros):
         raise LoopError("the NTF zeros must be two pairs (or fewer) on the unit circle")
@@ -616,8 +631,11 @@ class Candidate:
 
 def comparator_gain(run):
     """Effective linear gain of the comparator over a run, E[v y]/E[y^2]."""
-    y = run.y[np.isfinite(run.y)]
-    v = run.v[np.isfinite(run.v)]
+    y, v = np.asarray(run.y, dtype=float), np.asarray(run.v, dtype=float)
+    if y.shape != v.shape:
+        raise LoopError(f"the run holds {y.size} comparator inputs for {v.size} output bits")
+    kept = np.isfinite(y) & np.isfinite(v)
+    y, v = y[kept], v[kept]
     if y.size == 0 or not np.any(y):
         raise LoopError("the run has no comparator input to take a gain from")
     return float(np.dot(v, y) / np.dot(y, y))
@@ -680,6 +698,22 @@ def closest(candidates, obg=1.5):
     if not stable:
         raise LoopError("no stable reading to choose from")
     return min(stable, key=lambda c: (abs(c.obg_effective - obg), -np.nan_to_num(c.snr_db[0])))
+
+
+def best_reading(candidates):
+    """The confirmed reading of the highest peak SNR."""
+    measured = [c for c in candidates if math.isfinite(c.peak_snr_db)]
+    if not measured:
+        raise LoopError("no reading has a peak SNR to choose by")
+    return max(measured, key=lambda c: c.peak_snr_db)
+
+
+def least_stable_obg(candidates):
+    """The least effective out-of-band gain of any stable reading."""
+    gains = [c.obg_effective for c in candidates if c.verdict == "stable" and math.isfinite(c.obg_effective)]
+    if not gains:
+        raise LoopError("no stable reading has an out-of-band gain")
+    return min(gains)
 
 
 # sweeps and studies on a chain

@@ -296,8 +296,8 @@ def main(argv=None):
     readings = [c for c, _ in confirmed]
     accepted = [c for c in readings if loop.acceptable(c, OBG)]
     nearest = loop.closest(readings, OBG)
-    best_reading = max(readings, key=lambda c: np.nan_to_num(c.peak_snr_db, nan=-1e9))
-    least_obg = min(c.obg_effective for c in screened if c.verdict == "stable")
+    best_reading = loop.best_reading(readings)
+    least_obg = loop.least_stable_obg(screened)
     log(f"search: {counts}; least OBG of a stable reading {least_obg:.2f}; {len(accepted)} readings acceptable")
 
     # loop that works

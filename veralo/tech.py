@@ -128,7 +128,8 @@ LAYER_NAMES = (
     "li1.label", "li1.pin", "mcon.drawing", "met1.drawing", "met1.label", "met1.pin",
     "via.drawing", "met2.drawing", "met2.label", "met2.pin", "via2.drawing",
     "met3.drawing", "met3.label", "met3.pin", "via3.drawing", "met4.drawing",
-    "met4.label", "met4.pin", "capm.drawing", "poly.res", "urpm", "prBoundary.boundary",
+    "met4.label", "met4.pin", "via4.drawing", "met5.drawing", "capm.drawing", "poly.res", "urpm",
+    "prBoundary.boundary",
 )
 
 # short names used in code
@@ -139,7 +140,8 @@ ALIASES = {
     "li": "li1.drawing", "mcon": "mcon.drawing", "met1": "met1.drawing",
     "via": "via.drawing", "met2": "met2.drawing", "via2": "via2.drawing",
     "met3": "met3.drawing", "via3": "via3.drawing", "met4": "met4.drawing",
-    "capm": "capm.drawing", "polyres": "poly.res", "boundary": "prBoundary.boundary",
+    "via4": "via4.drawing", "met5": "met5.drawing", "capm": "capm.drawing", "polyres": "poly.res",
+    "boundary": "prBoundary.boundary",
 }
 
 
@@ -266,7 +268,10 @@ def read_generator_limit(tcl_path, device, key):
     values = dict(zip(tokens[0::2], tokens[1::2]))
     if key not in values:
         raise KitError(f"{tcl_path} states no {key} for {device}")
-    return float(values[key])
+    try:
+        return float(values[key])
+    except ValueError:
+        raise KitError(f"{tcl_path} gives '{values[key]}' as the {key} of {device}") from None
 
 
 def pick_rule(name, source, klayout_rules, magic_rules):
