@@ -280,6 +280,38 @@ the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
        27 °C already reaches 1.18 and 0.78 at the temperature limits.
      - held, by hand calculation
 
+Findings on the OTA layout change
+---------------------------------
+
+The review of the OTA layout change found five faults (L1 to L5) in the plan
+for the structure check and the block layout. L3 is fixed in the structure
+check. L1, L2, L4 and L5 belong to the matched rows and the OTA's main stack,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L3
+     - The structure check traced capacitors and resistors as wires. via3
+       joined the met3 under capm to met4, and poly ran through res_xhigh_po,
+       so a CMFB sense resistor would merge outp and outn, an integrating
+       capacitor would merge the integrator's inputs, and a booster
+       capacitor to vss would make the M3 gates read as dummies.
+     - high
+     - via3 over capm joins only capm to met4, and poly under poly.res is
+       left out of the trace.
+     - ``test_resistor_between_the_halves``,
+       ``test_resistor_from_a_half_to_the_tap`` and
+       ``test_capacitor_from_a_half`` (to the other half and to the tap) in
+       ``tests/test_structure.py``. Each fails on the trace as it was before
+       the fix.
+
 Temperature coefficient of res_xhigh_po
 ---------------------------------------
 

@@ -232,11 +232,32 @@ response against the DT loop filter at one edge and against an independent
 ``scipy.signal.lsim`` run, the NTF of the CT chain against the target, the
 |NTF|² noise prediction and the toolbox's DT loop as above, the leak pole of a
 single integrator against b/(A + 1), and the derived R1, C1, DAC current and
-gain bound against hand calculations. Every function that picks a peak, a worst
-case, a limit or a code is tested with unequal values in both orders, every
-limit the model enforces with a case just past it, and every input with a
-missing, empty or garbled value. A test also recomputes design/loop.toml's
-chain figures from the file and compares them with it.
+gain bound against hand calculations, and the comparator gain of a short run
+against E[v y]/E[y²] by hand.
+
+The picks of the peak SNR, the stable limit, the worst study outcome, the SNR
+threshold, the state scaling, the closest reading, the reading of best SNR and
+the least out-of-band gain of a stable reading are tested with unequal values
+in both orders. Cases just past a limit, or with an empty, NaN or garbled
+value, are tested for these refusals:
+
+* the SNR routine: an empty, non-finite, too short or non-power-of-two record,
+  a record with no noise above rounding (SNR over 200 dB), a signal bin outside
+  the band and a bad OSR;
+* the paper's coefficients and reading parameters, the chain's coefficients and
+  options, and the synthesis limits (order and out-of-band gain);
+* ``realise_ct``: zeros off the unit circle or on three angles, unequal pole and
+  zero counts, poles not in conjugate pairs, NaN or outside the unit circle, and
+  a sixth-order NTF that no four-state chain fits;
+* ``Loop``: a non-square A, a negative or NaN delay, one delay too many, and a
+  vector that does not match A;
+* ``simulate``: a negative or non-finite amplitude; ``comparator_gain``: an
+  empty run, an all-zero input and unequal lengths;
+* the growth and noise-floor limits, the SNR window, the trim range and bits,
+  the swing limit, and a missing or garbled entry of design/loop.toml.
+
+A test also recomputes design/loop.toml's chain figures from the file and
+compares them with it.
 
 You can rerun the whole model with ``make doc``, which installs matplotlib into
 the project's virtual environment the first time. It uses every core

@@ -136,8 +136,8 @@ The MIM array is a grid of cap_mim_m3_1 units on one met3 bottom plate, 1.2 um
 apart. Each unit's top plate is contacted by two columns of via3 along a met4
 spine down its middle, rather than by a full met4 plate. Magic extracts capm on a
 plane above every metal, so it counts any met4 over a unit as met4 to met3
-overlap, although the capm plate shields it. A full plate added 184 fF (5.6 %)
-to a 4 x 4 array of 10 um units, and the spine adds 49.7 fF. The active spines
+overlap, although the capm plate shields it. A full plate would add its whole
+area of that overlap. The active spines
 of each column are joined by met4 buses below and above the active units, and
 the top bus leaves through the middle gap to a met4 pad. With dummies, a ring of
 units of the same size surrounds the array, and each dummy's spine is tied down
@@ -244,14 +244,21 @@ veralo.junctions`` writes them from ``veralo.layout.mos_junctions``, together wi
 an instance ``lvs_format`` that puts them in the LVS netlist, and ``--check``
 reports a schematic that has drifted from the layout. Each region counts whole,
 its gate edges included, as Magic extracts it, and a region shared by two
-fingers counts once. Netgen's setup for the kit drops these four properties
-before it compares devices, so they cause no LVS property error and LVS does not
-check them either. ``tests/test_contacts.py`` compares them with the drawn
-diffusion and, for one column, with Magic's figures for ``nmos_f4`` (0.85 and
-0.56 um2, 7.70 and 5.12 um). In the extracted netlists of ``signoff run
-signoff/primitives.toml`` (2026-12-19), the source and drain totals of all six
-MOS test cells equal the schematics' on each net, compared once by a script that
-is not kept. The pair and mirror schematics do not carry junctions yet.
+fingers counts once. ``tests/test_contacts.py`` compares them with the drawn
+diffusion and, for ``nmos_f4`` with one column, with a count by hand (0.85 and
+0.56 um2, 7.70 and 5.12 um).
+
+Netgen's setup for the kit drops these four properties before it compares
+devices, so they cause no LVS property error and LVS does not check them
+either. ``make check-junctions`` is the project's own comparison. It reads the
+netlists that ``signoff run signoff/primitives.toml`` extracts
+(``build/signoff/primitives/netlists``), sums the source and drain area and
+perimeter of every MOS on each net, and fails on any net of a MOS test cell
+whose totals differ from the schematic netlist's by more than 0.1 % (of at
+least 1 um2 or 1 um), or that has junctions in only one of the two. ``make
+test`` runs it after signoff. In ``make test`` of 2026-12-20 the totals of all
+six MOS test cells were equal on each net. The pair and mirror schematics do not
+carry junctions yet.
 
 .. list-table::
    :header-rows: 1
@@ -398,9 +405,11 @@ value. The excess over the kit devices is a constant 112.6 ohm at every corner:
 about 21.6 ohm from each port into its head and 23.2 ohm for each join, from
 Magic's wiring resistance. Part of it may be contact resistance that the kit's
 model already counts in its end resistance, which has not been checked. With
-``parasitics = "c"`` the ratio is 0.99999. The MIM array's excess over the kit
-units is the 49.7 fF of the met4 spines and buses over the bottom plate, and the
-extraction is the same at every corner. Because ngspice 45 drops the model's
+``parasitics = "c"`` the ratio is 0.99999. The MIM array reads 1.0151 of the
+kit units at tt in the run of 2026-12-19, which is 49.7 fF over sixteen units
+of 206.0 fF (``tests/test_mim.py``). That excess is taken to be the met4 spines
+and buses over the bottom plate, but no run has separated it. The extraction
+is the same at every corner. Because ngspice 45 drops the model's
 temperature coefficients on the body of res_xhigh_po, ``res_dc`` says nothing
 about temperature.
 
@@ -414,11 +423,10 @@ Source and drain contacts
 -------------------------
 
 With one licon column on each source and drain, the plain MOS cells lost 1.6 to
-4.6 % of their current at ff and -40 °C, where the current is highest. The same
-four devices drawn by the kit's own Magic device generator, with its default
-strapping, scored within 0.002 of them with the same bench (an earlier run, not
-repeated here), so the loss is contact resistance rather than a fault of the
-drawing.
+4.6 % of their current at ff and -40 °C, where the current is highest. Extra
+source columns change nothing but the contact resistance, and in the study
+below they bring ``nmos_f4`` at ff from 0.9712 to 0.9842 and ``pmos_f3`` from
+0.9536 to 0.9800, so most of the loss is contact resistance.
 Magic's tech file gives 185 ohm per licon on n diffusion and 585 ohm on p
 diffusion. At the minimum pitch a column on a 1 um NMOS finger holds 3 cuts
 (62 ohm), and one on a 1.5 um PMOS finger holds 4 (146 ohm). The drop per finger
@@ -472,18 +480,29 @@ Structure check
 Extraction and LVS cannot see an open guard ring, a pair that lost its dummies
 or a pair whose halves no longer share a centroid. ``veralo.checks.structure``
 reads a built GDS with ``klayout.db``, flattens the cell and traces nets from
-polygons only, through poly, licon, li, mcon, met1 to met4 and their vias, with
+polygons only, through poly, licon, li, mcon, met1 to met5 and their vias, with
 source and drain (diffusion outside poly) and tap joined to li through licon.
-Labels and pins are never read. A gate is a piece of poly over diffusion. A net
-that holds tap is a rail, and a gate on a rail is a dummy. A diffusion island is
-a row, ordered along its longer side, and a row with two or more active gates is
-a matched row.
+Labels and pins are never read. A capacitor or a resistor is a break in the
+trace: via3 over capm joins only capm to met4, and poly under poly.res is left
+out, so a sense resistor or an integrating capacitor never merges two nets.
+
+A gate is a piece of poly over diffusion, and it is PMOS where it lies in
+n-well. A tap in n-well is an n-tap, and any other tap is a p-tap. A gate is a
+dummy when its net holds the tap of its own well (p-tap for NMOS, n-tap for
+PMOS), through any conductor. A diffusion island is a row. The row runs across
+its fingers, and a finger's direction is the way its poly runs on past the
+diffusion, so a row whose fingers are longer than the row is read correctly. A
+row with two or more active gates is a matched row. Resistor bodies (poly under
+poly.res) are grouped into rows the same way, with bodies less than 1 um apart
+along the row in one row, and a body is a dummy when both of its heads sit on
+the tap of its own well. A MIM unit is one capm shape, and it is a dummy when
+its top plate is on the net of the met3 under it.
 
 ``veralo.cells.STRUCTURE`` says what each test cell must hold:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 54
+   :widths: 14 26 60
 
    * - Expectation
      - Cells
@@ -491,26 +510,49 @@ a matched row.
    * - ring
      - ``nmos_ring``, ``pair_abba``, ``pair_2d``
      - no tap shape is a closed loop ("guard ring is not a closed loop of
-       tap"), or no closed loop encloses every gate
+       tap"), or no closed loop of the tap of a gate's own well encloses every
+       gate of that well ("closed p-tap loop holds")
    * - rows
      - ``nmirror``, ``pmirror``, and every pair
-     - there is no matched row, or a matched row has an active gate at either
-       end ("matched row lacks a dummy at")
+     - there is no matched row, a matched row's gates do not all run one way,
+       a matched row has an active gate at either end ("matched row lacks a
+       dummy at"), or an end dummy's gate length differs from its neighbour's
    * - pair
      - ``pair_abba``, ``pair_2d``
-     - the matched rows do not hold exactly two gate nets, or the two halves'
-       gate-area centroids differ by more than one 5 nm grid step on either
-       axis ("pair gate centroids differ by")
+     - the matched rows do not hold exactly two gate nets, the two halves
+       (every active gate on each net, inside a matched row or not) differ in
+       gate count or gate area, or their gate-area centroids differ by more
+       than one 5 nm grid step on either axis ("pair gate centroids differ by")
+   * - mim
+     - ``mim_4x4``
+     - no unit sits between two nets, the units differ in size, or an active
+       unit lacks a unit at any of its eight neighbouring grid places ("the
+       dummy ring is open")
+   * - resistors
+     - ``res_xhigh_chain``
+     - there is no active resistor body, a body has no head, a row holds
+       bodies of more than one size, or a row has an active body at either end
+       ("resistor row lacks a dummy at")
 
 ``make check-structure`` checks every built cell and prints one line for each. A
-missing, unreadable or garbled GDS, a file without the cell and a crash are
+missing, unreadable or garbled GDS, a file without the cell, an entry in
+``STRUCTURE`` that names no cell of ``veralo.cells.CELLS``, and a crash are
 failures. ``make test`` runs it after pytest.
 
-The check does not look at the MIM array's dummy ring or the resistor's end
-dummies, which are not MOS rows. It counts a gate on any tap as a dummy, even an
-NMOS gate on an n-tap, which would be on. Dummies drawn on their own diffusion,
-and ties made on met5, are not seen. It does not compare the two halves' unit
-counts, so a row A B A would pass as centred.
+``tests/test_structure.py`` draws each case as a small layout, with its verdict
+written before its first run. A dummy drawn on a diffusion of its own fails the
+row on purpose, because the end unit then sits at a diffusion edge and sees
+another stress than the inner units. Cases that fail today stay in as listed
+misses in ``tests/misses.toml``, each with its reason. pytest prints them under
+"listed misses" and counts them as missed, and CI does not fail on them. A
+listed case that starts to pass fails until it is taken off the list. The list
+holds one structure case today: a dummy placed 0.3 um further out than the
+finger pitch still passes, because the check does not compare the dummy's gap
+with the row's.
+
+The check does not yet judge groups other than a two-net pair (the split load,
+a mirror's ratio), nor groups drawn inside a larger block, because no check
+entry names a group's halves by gate and drain net.
 
 Faults
 ------

@@ -139,7 +139,8 @@ EXTRACTED = """* pair, extracted by Magic
 .subckt pair d g s b
 X0 d__label0xt1 g__label1xt0 s__label2xt1 b__label3xt1 sky130_fd_pr__nfet_01v8_lvt ad=0.14 pd=1.28
 + as=0.49 ps=1.98 w=1 l=0.35
-X1 s__label2xt0 g__label1xt1 d__label0xt0 b__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=AREA pd=1.98 as=0.14 ps=1.28 w=1 l=0.35
+X1 s__label2xt0 g__label1xt1 d__label0xt0 b__label3xt0 sky130_fd_pr__nfet_01v8_lvt ad=AREA pd=1.98 as=0.14
++ ps=1.28 w=1 l=0.35
 Rw0 d d__label0xt1 16.8
 .ends
 """

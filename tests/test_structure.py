@@ -499,7 +499,8 @@ def test_tall_row_missing_dummy(tmp_path, turn):
     sketch.cell.transform(kdb.Trans(ROTATIONS[turn][0]))
     verdict = run(sketch, tmp_path, {"rows"})
     assert not verdict.passed
-    lacks = [side for side in ("left", "right", "bottom", "top") if f"lacks a dummy at its {side} end" in verdict.line()]
+    sides = ("left", "right", "bottom", "top")
+    lacks = [side for side in sides if f"lacks a dummy at its {side} end" in verdict.line()]
     assert lacks == [end]
 
 

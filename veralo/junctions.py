@@ -111,7 +111,8 @@ def compare(cell, schematic, extracted):
         for key, unit in (("area", "um2"), ("perimeter", "um")):
             want, got = drawn[net][key], found[net][key]
             if abs(got - want) > JUNCTION_TOLERANCE * max(1.0, abs(want)):
-                problems.append(f"{cell}: net {net} {key} {got:.4f} {unit} extracted, {want:.4f} {unit} in the schematic")
+                problems.append(f"{cell}: net {net} {key} {got:.4f} {unit} extracted, "
+                                f"{want:.4f} {unit} in the schematic")
     return problems
 
 

@@ -204,8 +204,9 @@ class Geometry:
                 raise RuntimeError(f"gate at {polygon.bbox()} has no poly net")
             area, x, y = centroid(polygon, self.scale)
             well = self.well(polygon)
-            self.channels.append(Channel(polygon, area, x, y, net.cluster_id, row_axis(polygon.bbox(), runner, reach),
-                                         net.cluster_id in self.rails[well], well))
+            axis = row_axis(polygon.bbox(), runner, reach)
+            self.channels.append(Channel(polygon, area, x, y, net.cluster_id, axis, net.cluster_id in self.rails[well],
+                                         well))
 
         self.rows = []
         for island in diff.each():
