@@ -406,8 +406,8 @@ about 21.6 ohm from each port into its head and 23.2 ohm for each join, from
 Magic's wiring resistance. Part of it may be contact resistance that the kit's
 model already counts in its end resistance, which has not been checked. With
 ``parasitics = "c"`` the ratio is 0.99999. The MIM array reads 1.0151 of the
-kit units at tt in the run of 2026-12-19, which is 49.7 fF over sixteen units
-of 206.0 fF (``tests/test_mim.py``). That excess is taken to be the met4 spines
+kit units at tt in ``signoff run signoff/primitives.toml`` of 2026-12-20, which
+is 49.7 fF over sixteen units of 206.0 fF (``tests/test_mim.py``). That excess is taken to be the met4 spines
 and buses over the bottom plate, but no run has separated it. The extraction
 is the same at every corner. Because ngspice 45 drops the model's
 temperature coefficients on the body of res_xhigh_po, ``res_dc`` says nothing
