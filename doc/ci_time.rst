@@ -3,7 +3,7 @@ CI time
 
 CI must end within 60 minutes on a machine with two cores. The figures below
 come from ``bash .ci/run`` on a clean clone with an empty ``HOME``, run on
-2026-12-19 under ``taskset -c 0,1`` so that it had two of the machine's cores.
+2026-12-20 under ``taskset -c 0,1`` so that it had two of the machine's cores.
 The first two steps and the total are the times that ``.ci/run`` prints. The
 split of ``make test`` into its parts was timed apart, in the same work tree and
 on the same two cores, with ``/usr/bin/time``.
@@ -16,25 +16,28 @@ on the same two cores, with ``/usr/bin/time``.
      - Time
      - Budget
    * - Install system packages and check the tools
-     - 3 s
+     - 5 s
      - 3 min
-   * - Create ``.venv`` and install the package from PyPI
-     - 41 s
+   * - Create ``.venv`` and install the package from PyPI, building pydsm
+     - 90 s
      - (part of the install budget)
-   * - pytest (222 tests)
-     - 7 s
+   * - pytest (311 tests)
+     - 25 s
      - 5 min
    * - Layouts and netlists (``make views``)
-     - 1 s
+     - 2 s
      - 4 min
    * - Structure check (``make check-structure``)
-     - 0.2 s
+     - 0.4 s
      - (part of the layout budget)
    * - ``signoff run signoff/primitives.toml``, with its four faults
-     - 17 s
+     - 35 s
      - 6 min
+   * - Junction comparison (``make check-junctions``)
+     - 0.3 s
+     - (part of the signoff budget)
    * - Total
-     - 71 s
+     - 157 s
      - 60 min
 
 ``make contact-study`` is not part of CI. It signs off six variants of the MOS
