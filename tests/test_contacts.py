@@ -159,12 +159,12 @@ def test_junction_totals_by_hand(tmp_path):
     assert totals["d"] == pytest.approx({"area": 0.28, "perimeter": 2.56})
     assert totals["s"] == pytest.approx({"area": 0.98, "perimeter": 3.96})
     assert set(totals) == {"d", "s"}
-    assert junctions.compare("pair", *write_pair(tmp_path)) == []
+    assert junctions.compare("pair", *write_pair(tmp_path))[0] == []
 
 
 @pytest.mark.parametrize("area,passes", [("0.4909", True), ("0.4891", True), ("0.4911", False), ("0.4889", False)])
 def test_junction_total_limit(tmp_path, area, passes):
-    problems = junctions.compare("pair", *write_pair(tmp_path, area))
+    problems, _ = junctions.compare("pair", *write_pair(tmp_path, area))
     print(f"  source area of one finger {area} against 0.49 um2: {problems or 'equal'}")
     assert (problems == []) == passes
     if not passes:
@@ -180,7 +180,7 @@ def test_junction_total_limit(tmp_path, area, passes):
 ])
 def test_junction_comparison_refuses_garbled(tmp_path, area, schematic, message):
     try:
-        problems = junctions.compare("pair", *write_pair(tmp_path, area, schematic))
+        problems, _ = junctions.compare("pair", *write_pair(tmp_path, area, schematic))
     except junctions.JunctionError as error:
         problems = [str(error)]
     print(f"  {problems}")

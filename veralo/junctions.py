@@ -99,7 +99,8 @@ def read_totals(path, extracted):
 
 
 def compare(cell, schematic, extracted):
-    """Differences between the schematic's and the extracted junction totals of one cell, one line each."""
+    """Differences between the schematic's and the extracted junction totals of one cell, one line each, and the
+    schematic's totals."""
     drawn = read_totals(schematic, extracted=False)
     found = read_totals(extracted, extracted=True)
     problems = []
@@ -113,7 +114,7 @@ def compare(cell, schematic, extracted):
             if abs(got - want) > JUNCTION_TOLERANCE * max(1.0, abs(want)):
                 problems.append(f"{cell}: net {net} {key} {got:.4f} {unit} extracted, "
                                 f"{want:.4f} {unit} in the schematic")
-    return problems
+    return problems, drawn
 
 
 def check_extracted(netlists, extracted):
@@ -121,13 +122,12 @@ def check_extracted(netlists, extracted):
     failed = False
     for cell in cells.MOS_DEVICES:
         try:
-            problems = compare(cell, Path(netlists) / f"{cell}.spice", Path(extracted) / f"{cell}.spice")
+            problems, totals = compare(cell, Path(netlists) / f"{cell}.spice", Path(extracted) / f"{cell}.spice")
         except JunctionError as error:
             problems = [str(error)]
         for problem in problems:
             print(f"junctions FAILED: {problem}")
         if not problems:
-            totals = read_totals(Path(netlists) / f"{cell}.spice", extracted=False)
             shown = ", ".join(f"{net} {t['area']:.4f} um2 {t['perimeter']:.4f} um" for net, t in sorted(totals.items()))
             print(f"junctions {cell}: extracted totals equal the schematic's ({shown})")
         failed = failed or bool(problems)

@@ -394,16 +394,15 @@ def check_mim(geometry, findings):
     centres = {(unit.box.center().x, unit.box.center().y) for unit in units}
     pitches = []
     for axis in (0, 1):
-        steps = [abs(a[axis] - b[axis]) for a in centres for b in centres
-                 if a[1 - axis] == b[1 - axis] and a[axis] != b[axis]]
-        pitches.append(min(steps) if steps else None)
+        places = sorted({centre[axis] for centre in centres})
+        pitches.append(min(b - a for a, b in zip(places, places[1:])) if len(places) > 1 else None)
+    pitch_x, pitch_y = pitches
     for unit in sorted(active, key=lambda u: (u.box.center().y, u.box.center().x)):
         x, y = unit.box.center().x, unit.box.center().y
         for step_x in (-1, 0, 1):
             for step_y in (-1, 0, 1):
                 if (step_x, step_y) == (0, 0):
                     continue
-                pitch_x, pitch_y = pitches
                 place = (x + step_x * (pitch_x or 0), y + step_y * (pitch_y or 0))
                 if (step_x and pitch_x is None) or (step_y and pitch_y is None) or place not in centres:
                     findings.append(f"MIM unit at ({x / 1000:.3f}, {y / 1000:.3f}) um has no unit beside it "
