@@ -482,7 +482,7 @@ or a pair whose halves no longer share a centroid. ``veralo.checks.structure``
 reads a built GDS with ``klayout.db``, flattens the cell and traces nets from
 polygons only, through poly, licon, li, mcon, met1 to met5 and their vias, with
 source and drain (diffusion outside poly) and tap joined to li through licon.
-Labels and pins are never read. A capacitor or a resistor is a break in the
+Labels and pins never join two nets. A capacitor or a resistor is a break in the
 trace: via3 over capm joins only capm to met4, and poly under poly.res is left
 out, so a sense resistor or an integrating capacitor never merges two nets.
 
@@ -533,6 +533,9 @@ its top plate is on the net of the met3 under it.
      - there is no active resistor body, a body has no head, a row holds
        bodies of more than one size, or a row has an active body at either end
        ("resistor row lacks a dummy at")
+   * - ``Group``
+     - none yet
+     - see Groups below (a group also expects rows)
 
 ``make check-structure`` checks every built cell and prints one line for each. A
 missing, unreadable or garbled GDS, a file without the cell, an entry in
@@ -550,9 +553,76 @@ holds one structure case today: a dummy placed 0.3 um further out than the
 finger pitch still passes, because the check does not compare the dummy's gap
 with the row's.
 
-The check does not yet judge groups other than a two-net pair (the split load,
-a mirror's ratio), nor groups drawn inside a larger block, because no check
-entry names a group's halves by gate and drain net.
+Groups
+~~~~~~
+
+A pair keyed on its two gate nets fits only a simple pair. In a split load the
+halves are the two drains (``yp``, ``yn``), each driven from two gate nets
+(``vbp`` for the fixed part, ``vcmfb`` for the CMFB part), and in a mirror the
+reference and the output share one gate net. For these you name each half by
+(gate net, drain net) pairs in a ``veralo.checks.structure.Group`` and put it
+in the cell's ``STRUCTURE`` set next to the expectation names. An entry for a
+split load with its two parts, and one for a 1:2 mirror whose gates are tied
+to the reference input ``in``, read:
+
+.. code-block:: python
+
+   from veralo.checks.structure import Group
+
+   STRUCTURE = {
+       "pload_split": {
+           Group("load", ((("vbp", "yp"), ("vcmfb", "yp")), (("vbp", "yn"), ("vcmfb", "yn")))),
+           Group("fixed part", ((("vbp", "yp"),), (("vbp", "yn"),))),
+           Group("CMFB part", ((("vcmfb", "yp"),), (("vcmfb", "yn"),))),
+       },
+       "nmirror": {Group("mirror", ((("in", "xr"),), (("in", "xo"),)), (1, 2))},
+   }
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Field
+     - Meaning
+   * - ``name``
+     - the group's name in messages ("load", "mirror")
+   * - ``halves``
+     - two halves, each a tuple of one or more (gate net, drain net) pairs
+   * - ``ratio``
+     - the unit ratio of half 0 to half 1 as two positive integers, (1, 1)
+       unless given
+
+Net names come from texts on the label and pin layers of li1 and met1 to met5,
+and they are read only for groups. Each text takes the net of the conductor of
+its own layer under it. A gate's
+source and drain nets are the diffusion just outside it on both sides along its
+row. A gate belongs to a half when its gate net is one of the half's gate nets
+and either of its source and drain nets is the drain net named with it. Dummies
+never belong to a half.
+
+A group fails when:
+
+* its fields are malformed ("malformed group"), for example one half, an empty
+  half, a pair that is not two names, a ratio that is not two positive
+  integers, or one pair named in both halves
+* a label sits on no conductor of its own layer ("sits on no"), where every
+  label of the cell is checked once any group is expected
+* a name of the group has no label ("has no label in the cell"), or its labels
+  sit on two or more nets ("label yp sits on 2 nets")
+* a gate on one of its gate nets has no single direction, so its drain is not
+  known ("runs no single way")
+* a gate belongs to both halves ("belongs to both halves") or a half holds no
+  gate ("holds no gate")
+* the gate counts are out of ratio ("mirror halves hold 4 and 4 gates where the
+  ratio is 1:2"), or the gate areas are, by more than 25 nm2 per ratio unit
+* the area-weighted gate centroids of the halves differ by more than 5 nm on
+  either axis ("load gate centroids differ by", or "pair gate centroids differ
+  by" for a group named "pair", as the pair expectation gives)
+
+A passing group adds a part such as "load centroids 0 nm, 0 nm apart" to the
+cell's line. Every active gate of the cell on a half's nets joins that half, so
+a device elsewhere in a larger block that shares both nets is counted with it.
+The check compares gate count and area, not the width and length of each unit.
 
 Faults
 ------

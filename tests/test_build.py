@@ -14,6 +14,11 @@ def schematic_ports(name):
     return set(re.findall(r"\{iopin\.sym\}[^{]*\{[^}]*\blab=(\S+?)[ }]", text))
 
 
+def schematic_nets(name):
+    text = (Path(__file__).parent.parent / "xschem" / f"{name}.sch").read_text()
+    return set(re.findall(r"\{lab_pin\.sym\}[^{]*\{[^}]*\blab=(\S+?)[ }]", text))
+
+
 def test_every_cell_builds_with_labels(tmp_path):
     assert build.main(["--out", str(tmp_path)]) == 0
     for name in cells.CELLS:
@@ -21,15 +26,25 @@ def test_every_cell_builds_with_labels(tmp_path):
         drawing.read(str(tmp_path / f"{name}.gds"))
         top = drawing.top_cell()
         assert top.name == name
-        labels = set()
+
+        # a text over a pin shape is a port; a text alone names an inner net
+        ports, inner = set(), set()
         for index in drawing.layer_indexes():
             info = drawing.get_info(index)
-            if info.datatype == 5:
-                labels |= {s.text.string for s in top.shapes(index).each() if s.is_text()}
-        print(f"{name}: ports labelled in the top cell: {sorted(labels)}")
-        ports = schematic_ports(name)
-        assert ports, f"no iopin found in the schematic of {name}"
-        assert labels == ports
+            if info.datatype != 5:
+                continue
+            pin = drawing.find_layer(info.layer, 16)
+            pins = kdb.Region() if pin is None else kdb.Region(top.shapes(pin))
+            for shape in top.shapes(index).each():
+                if shape.is_text():
+                    point = kdb.Point(shape.text.x, shape.text.y)
+                    on_pin = any(polygon.inside(point) for polygon in pins.each())
+                    (ports if on_pin else inner).add(shape.text.string)
+        print(f"{name}: ports labelled in the top cell: {sorted(ports)}, inner nets named: {sorted(inner)}")
+        expected = schematic_ports(name)
+        assert expected, f"no iopin found in the schematic of {name}"
+        assert ports == expected
+        assert inner <= schematic_nets(name) - expected
 
 
 def test_unknown_cell_fails(tmp_path):

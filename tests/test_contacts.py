@@ -98,7 +98,7 @@ def test_junctions_hand():
 
 
 def test_schematics_carry_drawn_junctions(tmp_path):
-    print("committed MOS schematics against the drawn junctions")
+    print("committed schematics against the drawn junctions")
     assert junctions.main(["--check"]) == 0
     from veralo import netlist
     for cell, device in cells.MOS_DEVICES.items():
@@ -113,15 +113,71 @@ def test_schematics_carry_drawn_junctions(tmp_path):
             assert float(fields[key]) * device["fingers"] == pytest.approx(total, rel=1e-5)
 
 
+def test_every_transistor_cell_gets_junctions():
+    found = junctions.junction_cells()
+    print(f"  cells with drawn fingers: {found}")
+    assert set(cells.MOS_DEVICES) < set(found)
+    assert {"pair_abba", "ppair_abba", "pmirror_m6c2", "nmirror_plain", "pload_split"} <= set(found)
+    assert "mim_4x4" not in found and "res_xhigh_chain" not in found
+
+
+INSTANCES = [{"name": "M1", "kind": "n", "d": "d", "g": "g", "s": "s", "W": 1.0, "L": 0.35, "m": 2}]
+
+
+def two_fingers(layout, order):
+    """Two fingers of one device, s d s, with the diffusion drawn at 1 um width; order flips the second finger."""
+    drawn = lay.mos_row(layout, "n", 1.0, [0.35, 0.35], ["g", "g"], ["s", "d", "s"], ["g"], ["d", "s"],
+                        name=f"two_{order}")
+    return drawn.devices if order == "drawn" else drawn.devices[::-1]
+
+
+@pytest.mark.parametrize("order", ["drawn", "reversed"])
+def test_junction_values_by_hand(layout, order):
+    # end regions 0.285 um wide, the shared drain 0.28 um, all 1 um high
+    figures = junctions.values("two", INSTANCES, two_fingers(layout, order))
+    hand = {"ad": 0.28 / 2, "as": 2 * 0.285 / 2, "pd": 2 * 1.28 / 2, "ps": 2 * 2 * 1.285 / 2}
+    print(f"  {order}: {figures['M1']}, hand {hand}")
+    assert figures["M1"] == pytest.approx(hand, abs=1e-9)
+
+
+def test_junction_values_follow_the_schematic_drain(layout):
+    swapped = [dict(INSTANCES[0], d="s", s="d")]
+    figures = junctions.values("two", swapped, two_fingers(layout, "drawn"))
+    print(f"  drain and source swapped in the schematic: {figures['M1']}")
+    assert figures["M1"]["ad"] == pytest.approx(0.285) and figures["M1"]["as"] == pytest.approx(0.14)
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"m": 1}, "2 drawn, 1 in the schematic"), ({"m": 3}, "2 drawn, 3 in the schematic"),
+    ({"g": "x"}, "0 drawn, 2 in the schematic"), ({"L": 0.5}, "0 drawn, 2 in the schematic"),
+    ({"kind": "p"}, "0 drawn, 2 in the schematic")])
+def test_junction_values_refuse_other_devices(layout, change, message):
+    with pytest.raises(junctions.JunctionError, match=message) as error:
+        junctions.values("two", [dict(INSTANCES[0], **change)], two_fingers(layout, "drawn"))
+    print(f"  refused: {error.value}")
+
+
+@pytest.mark.parametrize("line,message", [
+    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=2 m=1", "nf=2"),
+    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.35 m=1", "has no W"),
+    ("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=0.35 W=one m=1", "not a number"),
+    ("R1 a b 1k", "no MOS instance")])
+def test_instance_reader_refuses(line, message):
+    with pytest.raises(junctions.JunctionError, match=message) as error:
+        junctions.read_instances(f".subckt two d g s b\n{line}\n.ends\n", "two")
+    print(f"  refused: {error.value}")
+
+
 def test_junction_writer_refuses_garbled(tmp_path):
     text = (ROOT / "xschem" / "nmos_f4.sch").read_text()
+    figures = {"M1": {"ad": 0.1, "as": 0.2, "pd": 1.0, "ps": 2.0}}
     twice = text + text[text.index("C {sky130_fd_pr/nfet_01v8_lvt.sym}"):]
-    with pytest.raises(junctions.JunctionError, match="2 instances"):
-        junctions.rewrite(twice, "nmos_f4")
-    with pytest.raises(junctions.JunctionError, match="mult=4"):
-        junctions.rewrite(text.replace("mult=4", "mult=2"), "nmos_f4")
-    with pytest.raises(junctions.JunctionError, match="0 instances"):
-        junctions.rewrite(text.replace("nfet_01v8_lvt.sym", "pfet_01v8_lvt.sym"), "nmos_f4")
+    with pytest.raises(junctions.JunctionError, match=r"\['M1', 'M1'\]"):
+        junctions.rewrite(twice, "nmos_f4", figures)
+    with pytest.raises(junctions.JunctionError, match=r"\[\] in the schematic text"):
+        junctions.rewrite(text.replace("nfet_01v8_lvt.sym", "nfet_01v8.sym"), "nmos_f4", figures)
+    written = junctions.rewrite(text, "nmos_f4", figures)
+    assert "ad=0.1\nas=0.2\npd=1.0\nps=2.0\n" in written and written.count(junctions.NOTE) == 1
     print("  a missing schematic folder fails")
     assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 1
 
@@ -164,7 +220,7 @@ def test_junction_totals_by_hand(tmp_path):
 
 @pytest.mark.parametrize("area,passes", [("0.4909", True), ("0.4891", True), ("0.4911", False), ("0.4889", False)])
 def test_junction_total_limit(tmp_path, area, passes):
-    problems, _ = junctions.compare("pair", *write_pair(tmp_path, area))
+    problems = junctions.compare("pair", *write_pair(tmp_path, area))[0]
     print(f"  source area of one finger {area} against 0.49 um2: {problems or 'equal'}")
     assert (problems == []) == passes
     if not passes:
@@ -180,11 +236,35 @@ def test_junction_total_limit(tmp_path, area, passes):
 ])
 def test_junction_comparison_refuses_garbled(tmp_path, area, schematic, message):
     try:
-        problems, _ = junctions.compare("pair", *write_pair(tmp_path, area, schematic))
+        problems = junctions.compare("pair", *write_pair(tmp_path, area, schematic))[0]
     except junctions.JunctionError as error:
         problems = [str(error)]
     print(f"  {problems}")
     assert any(message in problem for problem in problems)
+
+
+SHORTED = "XM2 s b s b sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.2 as=0.2 pd=1.5 ps=1.5 m=2\n"
+EXTRACTED_SHORTED = "X2 s__label2xt3 b__label3xt2 s__label2xt4 b__label3xt2 sky130_fd_pr__nfet_01v8_lvt ad=AREA pd=1.5 as=0 ps=0 w=1 l=0.35\n"
+
+
+@pytest.mark.parametrize("areas,message", [
+    (("0.2", "0.2"), None), (("0.4", "0"), None), (("0.6", "0.3"), "more than the 0.8000 um2"),
+    (("0.3", "0.6"), "more than the 0.8000 um2"), (None, "shorted devices sit on ['s'] in the schematic and on []")])
+def test_shorted_dummies_compared_apart(tmp_path, areas, message):
+    # Magic gives a dummy whose drain and source are one node one side's area only
+    extracted = EXTRACTED
+    if areas:
+        lines = [EXTRACTED_SHORTED.replace("AREA", area).replace("X2", f"X{2 + index}")
+                 for index, area in enumerate(areas)]
+        extracted = EXTRACTED.replace(".ends", "".join(lines) + ".ends")
+    (tmp_path / "schematic.spice").write_text(SCHEMATIC.replace(".ends", SHORTED + ".ends"))
+    (tmp_path / "extracted.spice").write_text(extracted.replace("AREA", "0.49"))
+    problems, _, drawn, found = junctions.compare("pair", tmp_path / "schematic.spice", tmp_path / "extracted.spice")
+    print(f"  shorted dummies drawn {drawn}, extracted {found}: {problems or 'passes'}")
+    if message is None:
+        assert problems == []
+    else:
+        assert any(message in problem for problem in problems)
 
 
 def test_junction_comparison_command(tmp_path, capsys):
@@ -195,14 +275,15 @@ def test_junction_comparison_command(tmp_path, capsys):
     with capsys.disabled():
         print("\n".join(f"  {line}" for line in lines))
     assert status == 1
-    assert len(lines) == len(cells.MOS_DEVICES) and all("is missing" in line for line in lines)
+    assert len(lines) == len(junctions.junction_cells()) and all("is missing" in line for line in lines)
 
 
 def test_junction_writer_finds_drift(tmp_path):
-    for cell in cells.MOS_DEVICES:
+    for cell in junctions.junction_cells():
         (tmp_path / f"{cell}.sch").write_text((ROOT / "xschem" / f"{cell}.sch").read_text())
-    stale = tmp_path / "pmos_f3.sch"
-    stale.write_text(re.sub(r"^ad=\S+$", "ad=0.29", stale.read_text(), flags=re.M))
+    for name in ("pmos_f3", "pload_split"):
+        stale = tmp_path / f"{name}.sch"
+        stale.write_text(re.sub(r"^ad=\S+$", "ad=0.29", stale.read_text(), count=1, flags=re.M))
     assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 1
     assert junctions.main(["--schematics", str(tmp_path)]) == 0
     assert junctions.main(["--check", "--schematics", str(tmp_path)]) == 0

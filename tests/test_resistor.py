@@ -136,7 +136,7 @@ def test_slots_per_head(layout, width):
 
 
 def test_chain_cell(layout):
-    top = cells.res_xhigh_chain(layout)
+    top = cells.res_xhigh_chain(layout).cell
     layer, datatype = KIT.layer("met1.label")
     labels = sorted(shape.text.string for shape in top.shapes(layout.layer(layer, datatype)).each())
     print(f"res_xhigh_chain labels {labels}")

@@ -186,9 +186,57 @@ def ring(sketch, left, bottom, right, top, width=410, gap=None):
         sketch.cut("licon", x, outer[1] + 120)
 
 
+# source and drain buses on met3, one level per net above every gate bus
+BUS_LEVEL, BUS_STEP = 4000, 700
+
+
+def region_x(index, x0=0):
+    """Middle (nm) of the diffusion left of gate index in a row drawn by row() without shifts."""
+    return x0 + FIRST + index * PITCH - (PITCH - LENGTH) // 2
+
+
+def contacts(sketch, regions, nets, x0=0, y0=0, unnamed=()):
+    """Source and drain contacts of a row: regions maps a diffusion, by the gate on its right, to a net.
+
+    Each contact runs up li and met1 to a met2 strap that lands on its net's met3 bus, at the level of the net's
+    place in nets. Every bus carries a met3 label except those in unnamed. Returns each bus as (left, right, level).
+    """
+    buses = {}
+    for index, net in sorted(regions.items()):
+        middle = region_x(index, x0)
+        level = y0 + BUS_LEVEL + nets.index(net) * BUS_STEP
+        sketch.cut("licon", middle - 85, y0 + 415)
+        pillar(sketch, middle - 150, y0 + 400, "li", "met2")
+        sketch.box("met2", middle - 150, y0 + 335, middle + 150, level + 235)
+        pillar(sketch, middle - 150, level, "met2", "met3")
+        left, right, _ = buses.get(net, (middle - 150, middle + 150, level))
+        buses[net] = (min(left, middle - 150), max(right, middle + 150), level)
+    for net, (left, right, level) in buses.items():
+        sketch.box("met3", left, level - 65, right, level + 235)
+        if net not in unnamed:
+            sketch.label("met3.label", net, (left + right) // 2, level + 85)
+    return buses
+
+
+def name_gates(sketch, buses, names, y0=0, layer="met1.label"):
+    """A label on the middle of each gate bus: names maps row() letters to net names."""
+    for letter, net in names.items():
+        left, right = buses[letter]
+        sketch.label(layer, net, (left + right) // 2, y0 + LEVELS[letter] + 85)
+
+
+def tie_gate(sketch, x, letter, bus):
+    """Join the gate bus of letter at x to a met3 bus (left, right, level) through a stack and a met3 strap."""
+    left, right, level = bus
+    pillar(sketch, x, LEVELS[letter], "met1", "met3")
+    sketch.box("met3", x, LEVELS[letter] - 65, x + 300, level + 235)
+    sketch.box("met3", min(x, left), level - 65, max(x + 300, right), level + 235)
+
+
 def placed_cell(sketch, name):
     """A test cell of veralo.cells drawn into the sketch's layout and placed in its top cell."""
     built = cells.CELLS[name](sketch.layout)
+    built = getattr(built, "cell", built)
     sketch.cell.insert(kdb.CellInstArray(built.cell_index(), kdb.Trans()))
 
 
@@ -641,6 +689,295 @@ def test_capacitor_from_a_half(tmp_path, far):
     capacitor(sketch, (500, 4000, 3500, 7000), x, y)
     verdict = run(sketch, tmp_path, {"pair"})
     assert verdict.passed
+
+
+# groups named by gate and drain net
+
+def unit_regions(units, drains, source, drain_first=True):
+    """Diffusion nets of a row of units between two end dummies, drain and source in turn.
+
+    drains maps each unit letter to its drain net. The first unit has its drain on its left, or on its right
+    when drain_first is False, so neighbouring units share a drain or a source.
+    """
+    regions = {}
+    for index, letter in enumerate(units):
+        left, right = index + 1, index + 2
+        drain, other = (left, right) if (index % 2 == 0) == drain_first else (right, left)
+        assert regions.get(drain, drains[letter]) == drains[letter], f"unit {index} shares its drain with another net"
+        regions[drain] = drains[letter]
+        regions[other] = source
+    return regions
+
+
+# split load: capitals are the fixed part on vbp, lower case the CMFB part on vcmfb, A and a drain into yp
+LOAD_GATES = {"A": "A", "B": "A", "a": "C", "b": "C"}
+LOAD_DRAINS = {"A": "yp", "B": "yn", "a": "yp", "b": "yn"}
+LOAD = structure.Group("load", ((("vbp", "yp"), ("vcmfb", "yp")), (("vbp", "yn"), ("vcmfb", "yn"))))
+FIXED = structure.Group("fixed part", ((("vbp", "yp"),), (("vbp", "yn"),)))
+CMFB = structure.Group("CMFB part", ((("vcmfb", "yp"),), (("vcmfb", "yn"),)))
+SPLIT_LOAD = "ABBAABBAabbaABBAABBA"
+
+
+def load_cell(name, units, drain_first=True, gate_layer="met1.label"):
+    print(f"  PMOS row D {' '.join(units)} D, gates vbp and vcmfb, drains yp and yn, sources vdd")
+    sketch = Sketch(name)
+    gates = row(sketch, "D" + "".join(LOAD_GATES[unit] for unit in units) + "D", well="both")
+    name_gates(sketch, gates, {"A": "vbp", "C": "vcmfb"}, layer=gate_layer)
+    buses = contacts(sketch, unit_regions(units, LOAD_DRAINS, "vdd", drain_first), ["yp", "yn", "vdd"])
+    return sketch, buses
+
+
+# mirror: R is the reference draining into xr, O the output into xo, every gate on xr
+MIRROR = structure.Group("mirror", ((("xr", "xr"),), (("xr", "xo"),)), (1, 2))
+
+
+def mirror_cell(name, units, drain_first=False, unnamed=(), **options):
+    print(f"  NMOS row D {' '.join(units)} D, gates tied to xr, drains xr and xo, sources vss")
+    sketch = Sketch(name)
+    gates = row(sketch, "D" + "A" * len(units) + "D", **options)
+    buses = contacts(sketch, unit_regions(units, {"R": "xr", "O": "xo"}, "vss", drain_first), ["xr", "xo", "vss"],
+                     unnamed=unnamed)
+    tie_gate(sketch, gates["A"][0], "A", buses["xr"])
+    return sketch, buses
+
+
+# pair: A on gate ga draining into da, B on gate gb draining into db
+PAIR = structure.Group("pair", ((("ga", "da"),), (("gb", "db"),)))
+
+
+def pair_cell(name, units, drain_first=True, **options):
+    print(f"  NMOS row D {' '.join(units)} D, gates ga and gb, drains da and db, sources s")
+    sketch = Sketch(name)
+    gates = row(sketch, f"D{units}D", **options)
+    name_gates(sketch, gates, {"A": "ga", "B": "gb"})
+    contacts(sketch, unit_regions(units, {"A": "da", "B": "db"}, "s", drain_first), ["da", "db", "s"])
+    return sketch
+
+
+@pytest.mark.parametrize("gate_layer", ["met1.label", "met1.pin"])
+def test_split_load(tmp_path, gate_layer):
+    print(f"split load {SPLIT_LOAD}, gate names on {gate_layer}: load, fixed part and CMFB part each centred")
+    sketch, _ = load_cell("load_split", SPLIT_LOAD, gate_layer=gate_layer)
+    verdict = run(sketch, tmp_path, {"rows", LOAD, FIXED, CMFB})
+    assert verdict.passed
+    assert verdict.summary == ("1 matched row with end dummies; CMFB part centroids 0 nm, 0 nm apart; "
+                               "fixed part centroids 0 nm, 0 nm apart; load centroids 0 nm, 0 nm apart")
+
+
+def test_split_load_side_by_side(tmp_path):
+    units = "AAAAaaAAAABBBBbbBBBB"
+    print(f"split load {units}: every yp unit left of every yn unit, counts and areas still equal")
+    sketch, _ = load_cell("load_apart", units, drain_first=False)
+    verdict = run(sketch, tmp_path, {LOAD, FIXED, CMFB})
+    assert not verdict.passed
+    for name in ("load", "fixed part", "CMFB part"):
+        assert (f"{name} gate centroids differ by dx 10000 nm, dy 0 nm (limit 5 nm on each axis)"
+                in verdict.line())
+
+
+def test_load_not_keyed_on_gate_nets(tmp_path):
+    units = "ABBAabbaABBA"
+    print(f"split load {units}: 8 gates on vbp and 4 on vcmfb, 6 into yp and 6 into yn")
+    sketch, _ = load_cell("load_uneven_gates", units)
+    verdict = run(sketch, tmp_path, {LOAD})
+    assert verdict.passed
+    assert "load centroids 0 nm, 0 nm apart" in verdict.summary
+
+    print("the same cell as a pair, halves by gate net")
+    verdict = run(sketch, tmp_path, {"pair"})
+    assert not verdict.passed
+    assert "pair halves hold 4 and 8 gates; they must be equal" in verdict.line()
+
+
+@pytest.mark.parametrize("units,passes", [("OORROOOORROO", True), ("RRRROOOOOOOO", False)],
+                         ids=["interleaved", "apart"])
+def test_mirror(tmp_path, units, passes):
+    print(f"1:2 mirror {units}: {'passes' if passes else 'fails'}")
+    sketch, _ = mirror_cell(f"mirror_{units}", units)
+    verdict = run(sketch, tmp_path, {MIRROR})
+    assert verdict.passed == passes
+    if passes:
+        assert "mirror centroids 0 nm, 0 nm apart" in verdict.summary
+    else:
+        assert "mirror gate centroids differ by dx 6000 nm, dy 0 nm (limit 5 nm on each axis)" in verdict.line()
+
+
+@pytest.mark.parametrize("units,drain_first,halves,ratio,counts", [
+    ("ORROORRO", True, ("xr", "xo"), (1, 2), (4, 4)),
+    ("OORROOOORROO", False, ("xr", "xo"), (2, 1), (4, 8)),
+    ("OORROOOORROO", False, ("xo", "xr"), (1, 2), (8, 4)),
+])
+def test_mirror_wrong_ratio(tmp_path, units, drain_first, halves, ratio, counts):
+    print(f"mirror {units} checked as halves {halves[0]}, {halves[1]} in ratio {ratio[0]}:{ratio[1]}")
+    sketch, _ = mirror_cell("mirror_ratio", units, drain_first)
+    group = structure.Group("mirror", tuple(((("xr", drain),) for drain in halves)), ratio)
+    verdict = run(sketch, tmp_path, {group})
+    assert not verdict.passed
+    assert (f"mirror halves hold {counts[0]} and {counts[1]} gates where the ratio is {ratio[0]}:{ratio[1]}"
+            in verdict.line())
+
+
+@pytest.mark.parametrize("index,areas", [(4, (1.45, 1.4)), (2, (1.4, 1.45))], ids=["A", "B"])
+def test_group_unequal_gate_area(tmp_path, index, areas):
+    print(f"pair A B B A A B B A with gate {index} drawn 400 nm long where the others are 350 nm")
+    sketch = pair_cell(f"group_area_{index}", "ABBAABBA", lengths={index: 400})
+    verdict = run(sketch, tmp_path, {PAIR})
+    assert not verdict.passed
+    assert f"pair halves hold {areas[0]:.4f} and {areas[1]:.4f} um2 of gate where the ratio is 1:1" in verdict.line()
+
+
+@pytest.mark.parametrize("index,areas", [(3, (1.45, 2.8)), (5, (1.4, 2.85))], ids=["reference", "output"])
+def test_mirror_unequal_gate_area(tmp_path, index, areas):
+    print(f"1:2 mirror O O R R O O O O R R O O with gate {index} drawn 400 nm long where the others are 350 nm")
+    sketch, _ = mirror_cell(f"mirror_area_{index}", "OORROOOORROO", lengths={index: 400})
+    verdict = run(sketch, tmp_path, {MIRROR})
+    assert not verdict.passed
+    assert f"mirror halves hold {areas[0]:.4f} and {areas[1]:.4f} um2 of gate where the ratio is 1:2" in verdict.line()
+
+
+def test_group_named_pair(tmp_path):
+    print("pair group on A B B A and on A A B B")
+    verdict = run(pair_cell("group_abba", "ABBA"), tmp_path, {PAIR})
+    assert verdict.passed
+    assert verdict.summary == "1 matched row with end dummies; pair centroids 0 nm, 0 nm apart"
+    verdict = run(pair_cell("group_aabb", "AABB", drain_first=False), tmp_path, {PAIR})
+    assert not verdict.passed
+    assert "pair gate centroids differ by dx 2000 nm, dy 0 nm (limit 5 nm on each axis)" in verdict.line()
+
+
+# one A gate moves by twice the centroid offset; upright rows turn x into y
+@pytest.mark.parametrize("upright", [False, True], ids=["x", "y"])
+@pytest.mark.parametrize("shift,passes", [(10, True), (-10, True), (12, False), (-12, False)])
+def test_group_centroid_limit(tmp_path, upright, shift, passes):
+    offset = abs(shift) // 2
+    print(f"input pair A B B A with the first A moved {shift} nm along the row, row {'upright' if upright else 'flat'}")
+    sketch = pair_cell("group_shift", "ABBA", shifts={1: shift})
+    if upright:
+        sketch.cell.transform(kdb.Trans(kdb.Trans.R90))
+    group = structure.Group("input pair", PAIR.halves)
+    verdict = run(sketch, tmp_path, {group})
+    assert verdict.passed == passes
+    dx, dy = (0, offset) if upright else (offset, 0)
+    if passes:
+        assert f"input pair centroids {dx} nm, {dy} nm apart" in verdict.summary
+    else:
+        assert f"input pair gate centroids differ by dx {dx} nm, dy {dy} nm" in verdict.line()
+
+
+def test_group_net_without_label(tmp_path):
+    print("interleaved 1:2 mirror with the xr bus left unlabelled")
+    sketch, _ = mirror_cell("mirror_unnamed", "OORROOOORROO", unnamed=("xr",))
+    verdict = run(sketch, tmp_path, {MIRROR})
+    assert not verdict.passed
+    assert "net xr named by the mirror has no label in the cell" in verdict.line()
+
+
+def test_group_name_on_two_nets(tmp_path):
+    print("split load with a second yp label on the yn bus")
+    sketch, buses = load_cell("load_two_yp", SPLIT_LOAD)
+    left, right, level = buses["yn"]
+    sketch.label("met3.label", "yp", left + 200, level + 85)
+    verdict = run(sketch, tmp_path, {LOAD})
+    assert not verdict.passed
+    assert "label yp sits on 2 nets, at" in verdict.line()
+
+
+@pytest.mark.parametrize("layer,text", [("met5.label", "xo"), ("met2.pin", "note")])
+def test_label_on_no_conductor(tmp_path, layer, text):
+    print(f"interleaved 1:2 mirror with a label {text} on {layer} where no {layer.split('.')[0]} is drawn")
+    sketch, _ = mirror_cell("mirror_stray", "OORROOOORROO")
+    sketch.label(layer, text, 20000, 20000)
+    verdict = run(sketch, tmp_path, {MIRROR})
+    assert not verdict.passed
+    conductor = layer.split(".")[0]
+    assert f"label {text} on {layer} at (20.000, 20.000) um sits on no {conductor}" in verdict.line()
+    assert "has no label in the cell" not in verdict.line()
+
+
+def test_gate_in_both_halves(tmp_path):
+    print("row D A A A A D on gate g, diffusions da s db da s: the third gate sits between da and db")
+    sketch = Sketch("group_both")
+    gates = row(sketch, "DAAAAD")
+    name_gates(sketch, gates, {"A": "g"})
+    contacts(sketch, {1: "da", 2: "s", 3: "db", 4: "da", 5: "s"}, ["da", "db", "s"])
+    group = structure.Group("pair", ((("g", "da"),), (("g", "db"),)))
+    verdict = run(sketch, tmp_path, {group})
+    assert not verdict.passed
+    assert "pair gate at (3.675, 0.500) um belongs to both halves" in verdict.line()
+
+
+def test_group_gate_without_direction(tmp_path):
+    print("pair A B B A, and a gate on ga at the right edge of a diffusion of its own, its poly running up and right")
+    sketch = pair_cell("group_no_axis", "ABBA")
+    sketch.box("diff", 8000, 0, 9000, 1000)
+    sketch.box("poly", 8650, -200, 9000, LEVELS["A"] + 220)
+    sketch.box("poly", 9000, 400, 9200, 600)
+    gate_head(sketch, 8650, LEVELS["A"])
+    join_bus(sketch, "A", 4000, 8660)
+    verdict = run(sketch, tmp_path, {PAIR})
+    assert not verdict.passed
+    assert "pair gate at (8.825, 0.500) um runs no single way, so its drain is not known" in verdict.line()
+
+
+def test_group_half_without_gates(tmp_path):
+    print("pair A B B A checked with a second half of gate ga draining into db, which no ga gate does")
+    sketch = pair_cell("group_empty_half", "ABBA")
+    group = structure.Group("pair", ((("ga", "da"),), (("ga", "db"),)))
+    verdict = run(sketch, tmp_path, {group})
+    assert not verdict.passed
+    assert "pair half 1 (gate ga drain db) holds no gate" in verdict.line()
+
+
+MALFORMED = [
+    (structure.Group("load", (LOAD.halves[0],)), "malformed group load: it needs exactly two halves"),
+    (structure.Group("load", (LOAD.halves[0], ())), "malformed group load: half 1 names no (gate net, drain net) pair"),
+    (structure.Group("load", ((("vbp",),), LOAD.halves[1])),
+     "malformed group load: half 0 holds ('vbp',) where a (gate net, drain net) pair of two names belongs"),
+    (structure.Group("load", ((("vbp", 3),), LOAD.halves[1])), "half 0 holds ('vbp', 3) where"),
+    (structure.Group("load", LOAD.halves, (1, 0)), "malformed group load: ratio (1, 0) is not two positive whole"),
+    (structure.Group("load", LOAD.halves, (1.5, 3)), "ratio (1.5, 3) is not two positive whole numbers"),
+    (structure.Group("load", LOAD.halves, (1, 2, 3)), "ratio (1, 2, 3) is not two positive whole numbers"),
+    (structure.Group("load", LOAD.halves, (True, 1)), "ratio (True, 1) is not two positive whole numbers"),
+    (structure.Group("", LOAD.halves), "malformed group '': its name must be a non-empty string"),
+    (structure.Group("load", (LOAD.halves[0], LOAD.halves[0][:1])),
+     "malformed group load: gate vbp with drain yp is named in both halves"),
+    (("load", LOAD.halves), "is neither a name nor a Group"),
+]
+
+
+@pytest.mark.parametrize("entry,message", MALFORMED)
+def test_malformed_group(tmp_path, entry, message):
+    print(f"split load checked against {entry!r}")
+    sketch, _ = load_cell("load_malformed", SPLIT_LOAD)
+    verdict = run(sketch, tmp_path, {"rows", entry})
+    assert not verdict.passed
+    assert message in verdict.line()
+    assert "crashed" not in verdict.line()
+
+
+def test_entry_that_is_no_collection(tmp_path):
+    print("an entry of None in place of a set")
+    sketch, _ = load_cell("load_none", SPLIT_LOAD)
+    verdict = run(sketch, tmp_path, None)
+    assert not verdict.passed and "expectations must be a set of names and Groups, got None" in verdict.line()
+
+
+def test_group_with_other_entries(tmp_path, monkeypatch, capsys):
+    with capsys.disabled():
+        print("command line on a split load whose entry mixes names and groups")
+    sketch, _ = load_cell("load_entry", SPLIT_LOAD)
+    sketch.write(tmp_path)
+    monkeypatch.setattr(cells, "CELLS", {"load_entry": None})
+    monkeypatch.setattr(cells, "STRUCTURE", {"load_entry": {"rows", LOAD, FIXED, CMFB}})
+    with capsys.disabled():
+        print(capsys.readouterr().out, end="")
+    status = structure.main(["--gds", str(tmp_path), "load_entry"])
+    lines = capsys.readouterr().out.splitlines()
+    with capsys.disabled():
+        print("\n".join(f"  {line}" for line in lines) + f"\n  exit {status}")
+    assert status == 0
+    assert lines == ["structure load_entry: PASS (1 matched row with end dummies; CMFB part centroids 0 nm, 0 nm "
+                     "apart; fixed part centroids 0 nm, 0 nm apart; load centroids 0 nm, 0 nm apart)"]
 
 
 # MIM arrays and resistor rows

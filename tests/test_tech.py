@@ -29,6 +29,8 @@ def test_layers():
     kit = tech.load()
     assert kit.layer("met1") == (68, 20)
     assert kit.layer("met1.label") == (68, 5)
+    assert kit.layer("met5.label") == (72, 5)
+    assert kit.layer("met5.pin") == (72, 16)
     assert kit.layer("lvtn") == (125, 44)
     assert kit.layer("tap") == (65, 44)
 

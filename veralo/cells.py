@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from veralo import layout as lay
+from veralo.checks.structure import Group
 
 STACK_UM = 1.0
 # li lead from a segment's head to the stack in stack_li_m4, and the pitch of its two branches (um)
@@ -59,7 +60,7 @@ def plain_mos(layout, name, **override):
     top = layout.create_cell(name)
     device = cell_mos(layout, name, **override)
     label_ports(lay.Painter(layout, top), lay.place(top, device))
-    return top
+    return lay.Drawn(top, devices=device.devices)
 
 
 def stack_li_m4(layout):
@@ -97,7 +98,7 @@ def stack_li_m4(layout):
     ring = lay.guard_ring(layout, outline, spacing=paint.tech.rule("poly.9.diff"), contents=outline,
                           name="stack_li_m4_ptap")
     paint.label("met1", "vss", lay.place(top, ring)["ring"][0][1])
-    return top
+    return lay.Drawn(top)
 
 
 def nmos_stacks(layout, **override):
@@ -113,7 +114,7 @@ def nmos_stacks(layout, **override):
     for port, metal, x, align_top in routes:
         stack_port(layout, top, paint, port, terminals.pop(port)[0][1], "met1", metal, x, align_top)
     label_ports(paint, terminals)
-    return top
+    return lay.Drawn(top, devices=device.devices)
 
 
 def nmos_ring(layout, **override):
@@ -125,12 +126,17 @@ def nmos_ring(layout, **override):
     paint = lay.Painter(layout, top)
     label_ports(paint, lay.place(top, device))
     paint.label("met1", "b", lay.place(top, ring)["ring"][0][1])
-    return top
+    return lay.Drawn(top, devices=device.devices)
 
 
-def pair_cell(layout, name, pattern):
+def renamed(devices, names):
+    return [finger.renamed(names) for finger in devices]
+
+
+def pair_cell(layout, name, pattern, licon_columns=None):
     top = layout.create_cell(name)
-    pair = lay.common_centroid_pair(layout, width=2.0, length=0.35, pattern=pattern, fingers=2, name=f"{name}_pair")
+    pair = lay.common_centroid_pair(layout, width=2.0, length=0.35, pattern=pattern, fingers=2,
+                                    licon_columns=licon_columns, name=f"{name}_pair")
     box = pair.box()
     outline = tuple(round(v * layout.dbu, 3) for v in (box.left, box.bottom, box.right, box.top))
     ring = lay.guard_ring(layout, outline, contents=outline, name=f"{name}_ptap")
@@ -145,19 +151,64 @@ def pair_cell(layout, name, pattern):
             paint.box("met1", reach, shape.bottom, shape.left + 10, shape.top)
     label_ports(paint, terminals)
     paint.label("met1", "b", ring_metal)
-    return top
+    return lay.Drawn(top, devices=renamed(pair.devices, {"rail": "b"}))
 
 
-def mirror_cell(layout, name, kind, rail):
+def ppair_abba(layout):
+    """PMOS A B B A pair with end dummies and three source columns, its n-tap and dummies on vdd."""
+    top = layout.create_cell("ppair_abba")
+    pair = lay.common_centroid_pair(layout, width=2.0, length=0.35, pattern="ABBA", fingers=2, kind="p",
+                                    licon_columns={"s": 3}, name="ppair_abba_pair")
+    terminals = lay.place(top, pair)
+    terminals["vdd"] = terminals.pop("rail")
+    label_ports(lay.Painter(layout, top), terminals)
+    return lay.Drawn(top, devices=renamed(pair.devices, {"rail": "vdd"}))
+
+
+def mirror_cell(layout, name, kind, rail, mirror_fingers=2, cascode_fingers=2, units=2, ratio=2):
     top = layout.create_cell(name)
-    mirror = lay.cascode_mirror(layout, kind, width=2.0, mirror_length=1.0, cascode_length=0.5, units=2, ratio=2,
+    mirror = lay.cascode_mirror(layout, kind, width=2.0, mirror_length=1.0, cascode_length=0.5, units=units,
+                                ratio=ratio, mirror_fingers=mirror_fingers, cascode_fingers=cascode_fingers,
                                 name=f"{name}_mirror")
     terminals = lay.place(top, mirror)
-    for inner in ("g", "xr", "xo"):
-        terminals.pop(inner)
+    paint = lay.Painter(layout, top)
+
+    # name the cascode nodes for the structure check, as texts that are no ports
+    for inner in ("xr", "xo"):
+        metal, box = terminals.pop(inner)[0]
+        paint.text(metal, inner, box)
+    terminals.pop("g")
     terminals[rail] = terminals.pop("rail")
+    label_ports(paint, terminals)
+    return lay.Drawn(top, devices=renamed(mirror.devices, {"rail": rail, "g": "in"}))
+
+
+def nmirror_plain(layout):
+    """NMOS mirror without cascode, 1:4, L of 1 um as the tail's, its p-tap on vss."""
+    top = layout.create_cell("nmirror_plain")
+    mirror = lay.current_mirror(layout, "n", width=2.0, length=1.0, units=1, ratio=4, fingers=2,
+                                name="nmirror_plain_mirror")
+    terminals = lay.place(top, mirror)
+    terminals.pop("g")
+    terminals["vss"] = terminals.pop("rail")
     label_ports(lay.Painter(layout, top), terminals)
-    return top
+    return lay.Drawn(top, devices=renamed(mirror.devices, {"rail": "vss", "g": "in"}))
+
+
+# The split load's fixed and CMFB units in each half; 2 of 10 is the CMFB fraction of 0.2 in the OTA.
+LOAD_FIXED_UNITS = 8
+LOAD_CMFB_UNITS = 2
+LOAD_NAMES = {"da": "yp", "db": "yn", "gf": "vbp", "gc": "vcmfb", "rail": "vdd"}
+
+
+def pload_split(layout):
+    """Split PMOS load: drains yp and yn, each a fixed part on vbp and a CMFB part on vcmfb, sources on vdd."""
+    top = layout.create_cell("pload_split")
+    load = lay.split_load(layout, width=2.0, length=0.5, pattern=lay.split_pattern(LOAD_FIXED_UNITS, LOAD_CMFB_UNITS),
+                          fingers=2, licon_columns={"rail": 3}, name="pload_split_load")
+    terminals = {LOAD_NAMES[net]: shapes for net, shapes in lay.place(top, load).items()}
+    label_ports(lay.Painter(layout, top), terminals)
+    return lay.Drawn(top, devices=renamed(load.devices, LOAD_NAMES))
 
 
 def mim_4x4(layout):
@@ -168,7 +219,7 @@ def mim_4x4(layout):
     for port, shapes in lay.place(top, array).items():
         metal, box = shapes[0]
         paint.label(metal, port, box)
-    return top
+    return lay.Drawn(top)
 
 
 def res_xhigh_chain(layout):
@@ -197,7 +248,7 @@ def res_xhigh_chain(layout):
     for port in ("a", "b"):
         paint.label("met1", port, terminals[port][0][1])
     paint.label("met1", "vss", rail)
-    return top
+    return lay.Drawn(top)
 
 
 CELLS = {
@@ -212,19 +263,41 @@ CELLS = {
     "pair_2d": partial(pair_cell, name="pair_2d", pattern="ABBA/BAAB"),
     "nmirror": partial(mirror_cell, name="nmirror", kind="n", rail="vss"),
     "pmirror": partial(mirror_cell, name="pmirror", kind="p", rail="vdd"),
+    "pair_abba_s3": partial(pair_cell, name="pair_abba_s3", pattern="ABBA", licon_columns={"s": 3}),
+    "ppair_abba": ppair_abba,
+    "pmirror_m6c2": partial(mirror_cell, name="pmirror_m6c2", kind="p", rail="vdd", mirror_fingers=6,
+                            cascode_fingers=2, units=1, ratio=2),
+    "nmirror_plain": nmirror_plain,
+    "pload_split": pload_split,
     "mim_4x4": mim_4x4,
     "res_xhigh_chain": res_xhigh_chain,
 }
 
 
-# what the structure check expects in each cell: a closed guard ring, matched rows with end dummies, a pair,
-# a MIM array in a ring of dummies, resistor rows with end dummies
+# what the structure check expects in each cell: a closed guard ring, matched groups whose halves are named by
+# gate and drain net with their unit ratio (each in rows with end dummies), a MIM array in a ring of dummies,
+# resistor rows with end dummies
+PAIR = Group("pair", ((("ga", "da"),), (("gb", "db"),)))
+
+
+def mirror_groups(ratio):
+    return {Group("mirror", ((("in", "xr"),), (("in", "xo"),)), (1, ratio)),
+            Group("cascode", ((("vb", "in"),), (("vb", "out"),)), (1, ratio))}
+
+
 STRUCTURE = {
     "nmos_ring": {"ring"},
-    "pair_abba": {"ring", "pair"},
-    "pair_2d": {"ring", "pair"},
-    "nmirror": {"rows"},
-    "pmirror": {"rows"},
+    "pair_abba": {"ring", PAIR},
+    "pair_2d": {"ring", PAIR},
+    "pair_abba_s3": {"ring", PAIR},
+    "ppair_abba": {PAIR},
+    "nmirror": mirror_groups(2),
+    "pmirror": mirror_groups(2),
+    "pmirror_m6c2": mirror_groups(2),
+    "nmirror_plain": {Group("mirror", ((("in", "in"),), (("in", "out"),)), (1, 4))},
+    "pload_split": {Group("load", ((("vbp", "yp"), ("vcmfb", "yp")), (("vbp", "yn"), ("vcmfb", "yn")))),
+                    Group("fixed part", ((("vbp", "yp"),), (("vbp", "yn"),))),
+                    Group("CMFB part", ((("vcmfb", "yp"),), (("vcmfb", "yn"),)))},
     "mim_4x4": {"mim"},
     "res_xhigh_chain": {"resistors"},
 }

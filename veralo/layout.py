@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 import klayout.db as kdb
 
@@ -37,13 +38,52 @@ class LayoutError(ValueError):
 
 
 @dataclass
+class Finger:
+    """One drawn transistor finger: its nets, size (um) and its share of the source and drain diffusion each side.
+
+    left and right are the nets of the diffusion before and after the gate along the row. A region between two
+    gates is shared half and half by them; a region at a row end belongs whole to its one gate. Areas are in um2
+    and perimeters in um, each region counted with its gate edges, as Magic extracts it.
+    """
+    kind: str
+    width: float
+    length: float
+    gate: str
+    left: str
+    right: str
+    left_area: float
+    left_perimeter: float
+    right_area: float
+    right_perimeter: float
+
+    def renamed(self, names):
+        """The same finger with its nets renamed by a dict; nets not in it keep their name."""
+        return Finger(self.kind, self.width, self.length, names.get(self.gate, self.gate),
+                      names.get(self.left, self.left), names.get(self.right, self.right), self.left_area,
+                      self.left_perimeter, self.right_area, self.right_perimeter)
+
+
+@dataclass
 class Drawn:
-    """A drawn primitive: its cell and the shapes of its terminals in the cell's own frame (nm)."""
+    """A drawn primitive: its cell, the shapes of its terminals in the cell's own frame (nm) and its fingers."""
     cell: kdb.Cell
     terminals: dict = field(default_factory=dict)
+    devices: list = field(default_factory=list)
 
     def box(self):
         return self.cell.bbox()
+
+
+def junction_totals(devices):
+    """Source and drain area (um2) and perimeter (um) of a list of fingers, summed on each net."""
+    totals = {}
+    for finger in devices:
+        for net, area, perimeter in ((finger.left, finger.left_area, finger.left_perimeter),
+                                     (finger.right, finger.right_area, finger.right_perimeter)):
+            entry = totals.setdefault(net, {"area": 0.0, "perimeter": 0.0})
+            entry["area"] += area
+            entry["perimeter"] += perimeter
+    return {net: {key: round(value, 6) for key, value in entry.items()} for net, entry in totals.items()}
 
 
 def nm(value_um):
@@ -82,6 +122,12 @@ class Painter:
         box = kdb.Box(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
         self.cell.shapes(self.index(name)).insert(box)
         return box
+
+    def text(self, metal, text, box):
+        """A text on the metal's label layer, with no pin: Magic reads it as a net name, not a port."""
+        centre = box.center()
+        self.cell.shapes(self.index(f"{METAL_LAYER_NAMES[metal]}.label")).insert(
+            kdb.Text(text, kdb.Trans(centre.x, centre.y)))
 
     def label(self, metal, text, box):
         self.cell.shapes(self.index(f"{METAL_LAYER_NAMES[metal]}.pin")).insert(box)
@@ -293,20 +339,45 @@ def diffusion(paint, kind, length, w):
     return grow
 
 
-def finger_plan(rule, l, fingers, licon_columns, drain_columns):
-    """Where a mos() row's columns and gates start (nm): contact widths, column and gate x, diffusion length."""
+def column_plan(rule, lengths, widths):
+    """Where a row's contact columns and gates start (nm), from each gate's L and each column's width (nm).
+
+    Returns the column x, the gate x and the diffusion length; the diffusion starts at x = 0.
+    """
     to_gate, diff_end = rule("licon.11"), rule("licon.5c")
-    source_width, drain_width = contact_width(rule, licon_columns), contact_width(rule, drain_columns)
-    widths = [drain_width if i % 2 else source_width for i in range(fingers + 1)]
     columns, gates = [], []
     x = diff_end
     for index, cw in enumerate(widths):
         columns.append(x)
         x += cw + to_gate
-        if index < fingers:
+        if index < len(lengths):
             gates.append(x)
-            x += l + to_gate
-    return widths, columns, gates, x - to_gate + diff_end
+            x += lengths[index] + to_gate
+    return columns, gates, x - to_gate + diff_end
+
+
+def plan_fingers(kind, w, lengths, gates, nets, starts, diff_length):
+    """Finger records of one diffusion row: gate nets, column nets, gate x and lengths in nm."""
+    edges = [0] + [edge for start, length in zip(starts, lengths) for edge in (start, start + length)] + [diff_length]
+    regions = []
+    for index in range(len(nets)):
+        span = edges[2 * index + 1] - edges[2 * index]
+        share = 1.0 if index in (0, len(nets) - 1) else 0.5
+        regions.append((share * span * w / 1e6, share * 2 * (span + w) / 1e3))
+    fingers = []
+    for index, (gate, length) in enumerate(zip(gates, lengths)):
+        (left_area, left_perimeter), (right_area, right_perimeter) = regions[index], regions[index + 1]
+        fingers.append(Finger(kind, w / 1000, length / 1000, gate, nets[index], nets[index + 1], left_area,
+                              left_perimeter, right_area, right_perimeter))
+    return fingers
+
+
+def finger_plan(rule, l, fingers, licon_columns, drain_columns):
+    """Where a mos() row's columns and gates start (nm): contact widths, column and gate x, diffusion length."""
+    source_width, drain_width = contact_width(rule, licon_columns), contact_width(rule, drain_columns)
+    widths = [drain_width if i % 2 else source_width for i in range(fingers + 1)]
+    columns, gates, diff_length = column_plan(rule, [l] * fingers, widths)
+    return widths, columns, gates, diff_length
 
 
 def mos_junctions(width, length, fingers, licon_columns=1, drain_columns=None, kit="sky130A"):
@@ -411,6 +482,8 @@ def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_c
                           drains[-1] + drain_width + m1_side, drain_bus_bottom + bus)
 
     terminals = {"d": [("met1", drain_bus)], "g": [("met1", gate_pad)], "s": [("met1", source_bus)]}
+    nets = ["d" if i % 2 else "s" for i in range(fingers + 1)]
+    devices = plan_fingers(kind, w, [l] * fingers, ["g"] * fingers, nets, gates, diff_length)
 
     # body tap below the source bus
     left, right = min(pad_left, -grow), max(diff_length, drain_bus.right)
@@ -426,7 +499,7 @@ def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_c
         bbox = cell.bbox()
         paint.box("nwell", min(left, -well) - well, tap_box.bottom - paint.rule("diff/tap.10"),
                   max(right, diff_length + well) + well, max(w + well, bbox.top))
-    return Drawn(cell, terminals)
+    return Drawn(cell, terminals, devices)
 
 
 def guard_ring(layout, box, spacing=None, width=None, pitch=None, contents=None, name=None, kit="sky130A"):
@@ -537,14 +610,32 @@ def via2_pad(paint, x, y):
     return paint.box("met3", x - half, y - half, x + half, y + half)
 
 
-def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=None, tap=False, name=None,
-            kit="sky130A"):
+def check_net_columns(licon_columns, columns):
+    """Licon column count of every net of a row's columns, from a dict of counts that defaults to one."""
+    counts = {net: 1 for net in columns}
+    if licon_columns is None:
+        return counts
+    if not isinstance(licon_columns, dict):
+        raise LayoutError(f"licon_columns = {licon_columns!r} must be a dict of licon column counts by net")
+    for net, value in licon_columns.items():
+        if net not in counts:
+            raise LayoutError(f"licon_columns names net {net!r}, which no column of the row holds")
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= LICON_COLUMNS_MAX:
+            raise LayoutError(f"licon_columns[{net!r}] = {value!r} must be a whole number from 1 to "
+                              f"{LICON_COLUMNS_MAX} (licon columns on each of the net's sources or drains)")
+        counts[net] = value
+    return counts
+
+
+def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=None, tap=False, licon_columns=None,
+            name=None, kit="sky130A"):
     """One diffusion row of LVT fingers: gate nets on li and met1 tracks above it, source and drain nets on buses below.
 
     gates holds the gate net of each finger and lengths its L (um); columns holds the net of each source or drain
     column, one more than the fingers. tracks and buses list the gate and column nets outward from the diffusion.
     The last bus is met1 and the others met2. A rail track runs the whole row; rail columns at the row ends also
-    reach up to it. With tap, a body tap runs under the last bus, which must be the rail.
+    reach up to it. With tap, a body tap runs under the last bus, which must be the rail. licon_columns gives the
+    licon column count of a net's columns (1 to 3, default 1).
     """
     kit_tech = techmod.load(kit)
     check_kind(kind)
@@ -554,13 +645,14 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
                           f"(one length per gate and one column more than the gates)")
     for length in lengths:
         check_length("length", length)
+    counts = check_net_columns(licon_columns, columns)
     missing = sorted({g for g in gates if g not in tracks} | {c for c in columns if c not in buses})
     if missing:
         raise LayoutError(f"nets {missing} have no track or bus in this row")
     idle = [net for net in tracks if net not in gates]
     if idle:
         raise LayoutError(f"tracks {idle} have no gate in this row")
-    idle = [net for net in buses if net not in columns]
+    idle = [net for net in buses if net not in columns and not (tap and net == rail)]
     if idle:
         raise LayoutError(f"buses {idle} have no column in this row")
     if tap and (rail is None or buses[-1] != rail):
@@ -572,29 +664,27 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
     paint = Painter(layout, cell, kit)
     w = nm(width)
     licon = paint.rule("licon.1")
-    to_gate, diff_end = paint.rule("licon.11"), paint.rule("licon.5c")
     li_end, li_space = paint.rule("li.5"), paint.rule("li.3")
+    diff_end = paint.rule("licon.5c")
     mcon, m1_end, m1_space = paint.rule("ct.1"), paint.rule("m1.5"), paint.rule("m1.2")
+    m1_side = paint.rule("m1.4")
     via, via_end, via_side = paint.rule("via.1a"), paint.rule("via.5a"), paint.rule("via.4a")
     strip = via + 2 * via_side
     m2_end = paint.rule("m2.5")
 
-    # diffusion, implants and gates
-    inner = licon + 2 * to_gate
-    outer = diff_end + licon + to_gate
-    x = outer
-    starts = []
-    for length in lengths:
-        starts.append(x)
-        x += nm(length) + inner
-    diff_length = x - inner + outer
+    # diffusion, implants and gates, each column as wide as its licon columns
+    widths = [contact_width(paint.rule, counts[net]) for net in columns]
+    xs, starts, diff_length = column_plan(paint.rule, [nm(length) for length in lengths], widths)
     diffusion(paint, kind, diff_length, w)
-    xs = [outer - to_gate - licon] + [s + nm(l) + to_gate for s, l in zip(starts, lengths)]
-    centres = [c + licon // 2 for c in xs]
+    centres = [x + cw // 2 for x, cw in zip(xs, widths)]
+    straps = [(min(c - strip // 2, x - m1_side), max(c + strip // 2, x + cw + m1_side))
+              for c, x, cw in zip(centres, xs, widths)]
+    devices = plan_fingers(kind, w, [nm(length) for length in lengths], list(gates), list(columns), starts,
+                           diff_length)
 
     # source and drain contacts
-    for c in xs:
-        _, cuts = sd_contact(paint, c, w, 1)
+    for x, net in zip(xs, columns):
+        _, cuts = sd_contact(paint, x, w, counts[net])
     strip_top, strip_bottom = cuts.top + m1_end, cuts.bottom - m1_end
 
     # place the gate tracks clear of the diffusion and the column straps
@@ -647,23 +737,29 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
         on_met1 = i == len(buses) - 1
         y1 = bus_top[net]
         y0 = y1 - strip
-        mine = [c for c, col in zip(centres, columns) if col == net]
-        for c in mine:
+        mine = [index for index, col in enumerate(columns) if col == net]
+        for index in mine:
+            c = centres[index]
             ends = [y1 if on_met1 else y0 + via_side - via_end]
-            if net == rail and c in (centres[0], centres[-1]) and rail in track_y:
+            if net == rail and index in (0, len(columns) - 1) and rail in track_y:
                 ends.append(track_y[rail] + licon // 2 + strip // 2)
-            paint.box("met1", c - strip // 2, min(ends[0], strip_bottom), c + strip // 2, max(max(ends), strip_top))
+            left, right = straps[index]
+            paint.box("met1", left, min(ends[0], strip_bottom), right, max(max(ends), strip_top))
             if not on_met1:
                 paint.box("via", c - via // 2, y0 + via_side, c + via // 2, y0 + via_side + via)
+        # a rail bus with no column of its own spans the row for the body tap
+        span = mine or [0, len(columns) - 1]
         if on_met1:
-            box = paint.box("met1", min(mine) - strip // 2, y0, max(mine) + strip // 2, y1)
+            box = paint.box("met1", min(straps[index][0] for index in span), y0,
+                            max(straps[index][1] for index in span), y1)
         else:
-            box = paint.box("met2", min(mine) - via // 2 - m2_end, y0, max(mine) + via // 2 + m2_end, y1)
+            box = paint.box("met2", min(centres[index] for index in span) - via // 2 - m2_end, y0,
+                            max(centres[index] for index in span) + via // 2 + m2_end, y1)
         terminals.setdefault(net, []).append(("met1" if on_met1 else "met2", box))
 
     # body tap under the rail bus
     bottom_y = bus_top[buses[-1]] - strip
-    left_x, right_x = min(0, centres[0] - strip // 2), max(diff_length, centres[-1] + strip // 2)
+    left_x, right_x = min(0, straps[0][0]), max(diff_length, straps[-1][1])
     tap_box = None
     if tap:
         tap_box, tap_metal = tap_strip(paint, kind, left_x, right_x, bottom_y + strip // 2)
@@ -675,7 +771,7 @@ def mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail=No
         bbox = cell.bbox()
         paint.box("nwell", min(bbox.left, -well), tap_box.bottom - paint.rule("diff/tap.10"),
                   max(bbox.right, diff_length + well), max(bbox.top, w + well))
-    return Drawn(cell, terminals)
+    return Drawn(cell, terminals, devices)
 
 
 def stack_rows(layout, cell, rows, gap):
@@ -717,30 +813,54 @@ def check_pattern(pattern, letters):
     return rows
 
 
-def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummies=True, name=None,
-                         kit="sky130A"):
-    """NMOS LVT pair of units A and B in rows, each unit fingers x width x length (um), with a dummy at each row end.
+def check_unit_fingers(fingers):
+    check_count("fingers", fingers)
+    if fingers % 2:
+        raise LayoutError(f"fingers = {fingers} must be even, so every unit has a source at both ends")
 
-    A unit is source, drain, source across its fingers, so neighbouring units share a source. Odd rows swap the
-    order of the A and B tracks and buses, so each half gets the same wiring over two rows. The dummies are
-    shorted to the common source with their gates on the rail track, which the caller ties to the body.
+
+def join_placed(layout, cell, drawn, nets, kit):
+    """Stack a group's rows, join each net across them on met3 risers; returns the group's terminals."""
+    paint = Painter(layout, cell, kit)
+    placed = stack_rows(layout, cell, drawn, nm(0.4))
+    if len(placed) == 1:
+        return {net: placed[0][net] for net in nets}
+    right = max(t[net][0][1].right for t in placed for net in nets)
+    terminals = join_rows(paint, placed, nets, right + RISER_PITCH_NM)
+    for net in nets:
+        terminals[net] += [shape for t in placed for shape in t[net]]
+    return terminals
+
+
+def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummies=True, kind="n", licon_columns=None,
+                         name=None, kit="sky130A"):
+    """LVT pair of units A and B in rows, each unit fingers x width x length (um), with a dummy at each row end.
+
+    A unit is source, drain, source across its fingers, so neighbouring units share a source (s). Odd rows swap
+    the order of the A and B tracks and buses, so each half gets the same wiring over two rows. In an NMOS pair the
+    dummies are shorted to s with their gates on the rail track, which the caller ties to the body. A PMOS pair is
+    one row with its n-tap under a rail bus: the dummies sit between the rail and s with their gates on the rail.
+    licon_columns gives the licon columns of s, da, db (and rail) as in mos_row.
     """
     kit_tech = techmod.load(kit)
+    check_kind(kind)
     rows = check_pattern(pattern, "AB")
     text = "".join(rows)
     if text.count("A") != text.count("B"):
         raise LayoutError(f"pattern = {pattern!r} gives A {text.count('A')} units and B {text.count('B')}; "
                           f"the halves of a pair must be equal")
-    check_count("fingers", fingers)
-    if fingers % 2:
-        raise LayoutError(f"fingers = {fingers} must be even, so every unit has a source at both ends")
+    if kind == "p" and len(rows) > 1:
+        raise LayoutError(f"pattern = {pattern!r} has {len(rows)} rows; a PMOS pair is drawn in one row, because "
+                          f"rows 0.4 um apart that each draw their own n-well break nwell.2a")
+    check_unit_fingers(fingers)
     check_width("width", width, kit_tech)
     check_length("length", length)
 
-    cell = new_cell(layout, name or f"pair_{text.lower()}")
+    cell = new_cell(layout, name or f"{'p' if kind == 'p' else ''}pair_{text.lower()}")
+    outer = "rail" if kind == "p" and dummies else "s"
     drawn = []
     for r, row in enumerate(rows):
-        gates, columns = [], ["s"]
+        gates, columns = [], [outer]
         if dummies:
             gates.append("rail")
             columns.append("s")
@@ -751,26 +871,91 @@ def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummi
                 columns.append(drain if f % 2 == 0 else "s")
         if dummies:
             gates.append("rail")
-            columns.append("s")
+            columns.append(outer)
         halves = [h for h in ("a", "b") if f"g{h}" in gates]
         if r % 2:
             halves.reverse()
         tracks = (["rail"] if dummies else []) + [f"g{h}" for h in halves]
-        buses = [f"d{h}" for h in halves] + ["s"]
-        drawn.append(mos_row(layout, "n", width, [length] * len(gates), gates, columns, tracks, buses,
-                             rail="rail" if dummies else None, name=f"{cell.name}_row{r}", kit=kit))
+        buses = [f"d{h}" for h in halves] + ["s"] + (["rail"] if kind == "p" else [])
+        drawn.append(mos_row(layout, kind, width, [length] * len(gates), gates, columns, tracks, buses,
+                             rail="rail" if dummies or kind == "p" else None, tap=kind == "p",
+                             licon_columns=licon_columns, name=f"{cell.name}_row{r}", kit=kit))
 
-    paint = Painter(layout, cell, kit)
-    placed = stack_rows(layout, cell, drawn, nm(0.4))
-    nets = ["da", "db", "s", "ga", "gb"] + (["rail"] if dummies else [])
-    if len(placed) == 1:
-        terminals = {net: placed[0][net] for net in nets}
-    else:
-        right = max(t[net][0][1].right for t in placed for net in nets)
-        terminals = join_rows(paint, placed, nets, right + RISER_PITCH_NM)
-        for net in nets:
-            terminals[net] += [shape for t in placed for shape in t[net]]
-    return Drawn(cell, terminals)
+    nets = ["da", "db", "s", "ga", "gb"] + (["rail"] if dummies or kind == "p" else [])
+    terminals = join_placed(layout, cell, drawn, nets, kit)
+    return Drawn(cell, terminals, [finger for row in drawn for finger in row.devices])
+
+
+MAX_CMFB_FRACTION = Fraction(1, 5)
+
+
+def check_cmfb_fraction(name, fixed, cmfb):
+    fraction = Fraction(cmfb, fixed + cmfb)
+    if fraction > MAX_CMFB_FRACTION:
+        raise LayoutError(f"{name} gives a CMFB fraction of {float(fraction):.3f} ({cmfb} of {fixed + cmfb} units "
+                          f"in each half), over {float(MAX_CMFB_FRACTION)}")
+
+
+def split_pattern(fixed_units, cmfb_units):
+    """A one-row split-load pattern that is its own mirror image: fixed units A, B outside, CMFB units a, b inside.
+
+    fixed_units and cmfb_units count the units of each half. Both must be even, so each letter sits symmetric
+    about the row's centre and every part of both halves shares one centroid.
+    """
+    for label, value in (("fixed_units", fixed_units), ("cmfb_units", cmfb_units)):
+        check_count(label, value)
+        if value % 2:
+            raise LayoutError(f"{label} = {value} must be even, so the part is symmetric about the row's centre")
+    check_cmfb_fraction(f"fixed_units = {fixed_units} with cmfb_units = {cmfb_units}", fixed_units, cmfb_units)
+    side = ("ABBA" * fixed_units)[:fixed_units]
+    middle = ("abba" * cmfb_units)[:cmfb_units]
+    return side + middle + middle[::-1] + side[::-1]
+
+
+def split_load(layout, width, length, pattern, fingers=2, kind="p", dummies=True, licon_columns=None, name=None,
+               kit="sky130A"):
+    """Split load in one row: halves draining into da and db, each a fixed part (gate gf) and a CMFB part (gate gc).
+
+    pattern is one row of units: A and B are the fixed parts of halves a and b, lower case a and b their CMFB
+    parts. The CMFB part may be at most a fifth of each half. Every source, the dummies and the body tap share the
+    rail, with the tap under the rail bus.
+    """
+    kit_tech = techmod.load(kit)
+    check_kind(kind)
+    if not isinstance(pattern, str) or "/" in pattern:
+        raise LayoutError(f"pattern = {pattern!r} must be one row of the letters A, B, a, b (for example "
+                          f"{split_pattern(8, 2)!r})")
+    check_pattern(pattern, "ABab")
+    counts = {letter: pattern.count(letter) for letter in "ABab"}
+    if counts["A"] != counts["B"] or counts["a"] != counts["b"]:
+        raise LayoutError(f"pattern = {pattern!r} gives A {counts['A']}, B {counts['B']}, a {counts['a']} and "
+                          f"b {counts['b']} units; both halves need equal fixed and CMFB parts")
+    if not counts["A"] or not counts["a"]:
+        raise LayoutError(f"pattern = {pattern!r} needs a fixed part (A, B) and a CMFB part (a, b) in each half")
+    check_cmfb_fraction(f"pattern = {pattern!r}", counts["A"], counts["a"])
+    check_unit_fingers(fingers)
+    check_width("width", width, kit_tech)
+    check_length("length", length)
+
+    gates, columns = [], ["rail"]
+    if dummies:
+        gates.append("rail")
+        columns.append("rail")
+    for unit in pattern:
+        gate = "gf" if unit.isupper() else "gc"
+        drain = "da" if unit in "Aa" else "db"
+        for f in range(fingers):
+            gates.append(gate)
+            columns.append(drain if f % 2 == 0 else "rail")
+    if dummies:
+        gates.append("rail")
+        columns.append("rail")
+
+    cell = new_cell(layout, name or f"{kind}load_{pattern}")
+    row = mos_row(layout, kind, width, [length] * len(gates), gates, columns,
+                  (["rail"] if dummies else []) + ["gf", "gc"], ["da", "db", "rail"], rail="rail", tap=True,
+                  licon_columns=licon_columns, name=f"{cell.name}_row", kit=kit)
+    return Drawn(cell, place(cell, row), row.devices)
 
 
 def mirror_pattern(reference, output):
@@ -780,18 +965,43 @@ def mirror_pattern(reference, output):
     return left + middle + left[::-1]
 
 
-def cascode_mirror(layout, kind, width, mirror_length, cascode_length, units=2, ratio=1, dummies=True,
-                   diode=True, name=None, kit="sky130A"):
-    """Cascode current mirror in one row: each unit is a mirror and a cascode finger in series on both sides.
+def check_side_fingers(name, value, span):
+    check_count(name, value)
+    if value % 4 != 2:
+        raise LayoutError(f"{name} = {value} must be twice an odd number (2, 6, 10, ...), so each side of a unit "
+                          f"runs from {span}")
 
-    units is the reference's unit count and ratio the output's multiple of it. The mirror sources, the dummies
-    and the body tap share the rail. With diode, the mirror gates are tied to the reference drain (the in
-    terminal), as in a wide-swing mirror whose cascode gates take a separate bias (vb).
+
+def tie_diode(layout, cell, terminals, kit):
+    """Tie a mirror's gates to its reference drain (in) on a met2 riser left of the row."""
+    paint = Painter(layout, cell, kit)
+    gate = terminals["g"][0][1]
+    drain = terminals["in"][0][1]
+    via, via_side = paint.rule("via.1a"), paint.rule("via.4a")
+    strip = via + 2 * via_side
+    x = min(shape[1].left for shapes in terminals.values() for shape in shapes
+            if shape[0] in ("met1", "met2") and shape[1].top > drain.bottom) - paint.rule("m2.2") - strip
+    paint.box("met2", x, drain.bottom, drain.left + 10, drain.top)
+    paint.box("met1", x - paint.rule("via.5a") + via_side, gate.bottom, gate.left + 10, gate.top)
+    paint.box("met2", x, drain.bottom, x + strip, gate.top)
+    via1_pad(paint, x + strip // 2, gate.center().y)
+
+
+def cascode_mirror(layout, kind, width, mirror_length, cascode_length, units=2, ratio=1, mirror_fingers=2,
+                   cascode_fingers=2, dummies=True, diode=True, licon_columns=None, name=None, kit="sky130A"):
+    """Cascode current mirror in one row: each unit is mirror and cascode fingers in series on both sides.
+
+    units is the reference's unit count and ratio the output's multiple of it. mirror_fingers and cascode_fingers
+    are the fingers of each in one unit, half on each side. The mirror sources, the dummies and the body tap share
+    the rail. With diode, the mirror gates are tied to the reference drain (the in terminal), as in a wide-swing
+    mirror whose cascode gates take a separate bias (vb).
     """
     kit_tech = techmod.load(kit)
     check_kind(kind)
     check_count("units", units)
     check_count("ratio", ratio)
+    check_side_fingers("mirror_fingers", mirror_fingers, "the rail to the cascode node")
+    check_side_fingers("cascode_fingers", cascode_fingers, "the cascode node to the drain")
     check_width("width", width, kit_tech)
     check_length("mirror_length", mirror_length)
     check_length("cascode_length", cascode_length)
@@ -801,11 +1011,15 @@ def cascode_mirror(layout, kind, width, mirror_length, cascode_length, units=2, 
         gates.append("rail")
         lengths.append(mirror_length)
         columns.append("rail")
+    side_m, side_c = mirror_fingers // 2, cascode_fingers // 2
     for unit in mirror_pattern(units, units * ratio):
         middle, drain = ("xr", "in") if unit == "R" else ("xo", "out")
-        gates += ["g", "vb", "vb", "g"]
-        lengths += [mirror_length, cascode_length, cascode_length, mirror_length]
-        columns += [middle, drain, middle, "rail"]
+        gates += ["g"] * side_m + ["vb"] * (2 * side_c) + ["g"] * side_m
+        lengths += [mirror_length] * side_m + [cascode_length] * (2 * side_c) + [mirror_length] * side_m
+        columns += [middle if k % 2 else "rail" for k in range(1, side_m + 1)]
+        columns += [drain if k % 2 else middle for k in range(1, side_c + 1)]
+        columns += [middle if k % 2 else drain for k in range(1, side_c + 1)]
+        columns += ["rail" if k % 2 else middle for k in range(1, side_m + 1)]
     if dummies:
         gates.append("rail")
         lengths.append(mirror_length)
@@ -815,23 +1029,50 @@ def cascode_mirror(layout, kind, width, mirror_length, cascode_length, units=2, 
 
     cell = new_cell(layout, name or f"{kind}mirror_{units}x{ratio}")
     row = mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail="rail", tap=True,
-                  name=f"{cell.name}_row", kit=kit)
+                  licon_columns=licon_columns, name=f"{cell.name}_row", kit=kit)
     terminals = place(cell, row)
-
-    # tie the mirror gates to the reference drain on a met2 riser at the left
     if diode:
-        paint = Painter(layout, cell, kit)
-        gate = terminals["g"][0][1]
-        drain = terminals["in"][0][1]
-        via, via_side = paint.rule("via.1a"), paint.rule("via.4a")
-        strip = via + 2 * via_side
-        x = min(shape[1].left for shapes in terminals.values() for shape in shapes
-                if shape[0] in ("met1", "met2") and shape[1].top > drain.bottom) - paint.rule("m2.2") - strip
-        paint.box("met2", x, drain.bottom, drain.left + 10, drain.top)
-        paint.box("met1", x - paint.rule("via.5a") + via_side, gate.bottom, gate.left + 10, gate.top)
-        paint.box("met2", x, drain.bottom, x + strip, gate.top)
-        via1_pad(paint, x + strip // 2, gate.center().y)
-    return Drawn(cell, terminals)
+        tie_diode(layout, cell, terminals, kit)
+    return Drawn(cell, terminals, row.devices)
+
+
+def current_mirror(layout, kind, width, length, units=1, ratio=1, fingers=2, dummies=True, diode=True,
+                   licon_columns=None, name=None, kit="sky130A"):
+    """Plain current mirror in one row, without a cascode: units of fingers fingers, rail, drain, rail, ...
+
+    units is the reference's unit count and ratio the output's multiple of it. With diode, the gates are tied to
+    the reference drain (the in terminal).
+    """
+    kit_tech = techmod.load(kit)
+    check_kind(kind)
+    check_count("units", units)
+    check_count("ratio", ratio)
+    check_count("fingers", fingers)
+    if fingers % 2:
+        raise LayoutError(f"fingers = {fingers} must be even, so every unit has the rail at both ends")
+    check_width("width", width, kit_tech)
+    check_length("length", length)
+
+    gates, columns = [], ["rail"]
+    if dummies:
+        gates.append("rail")
+        columns.append("rail")
+    for unit in mirror_pattern(units, units * ratio):
+        drain = "in" if unit == "R" else "out"
+        gates += ["g"] * fingers
+        columns += [drain if k % 2 else "rail" for k in range(1, fingers + 1)]
+    if dummies:
+        gates.append("rail")
+        columns.append("rail")
+    tracks = (["rail"] if dummies else []) + ["g"]
+
+    cell = new_cell(layout, name or f"{kind}mirror_plain_{units}x{ratio}")
+    row = mos_row(layout, kind, width, [length] * len(gates), gates, columns, tracks, ["in", "out", "rail"],
+                  rail="rail", tap=True, licon_columns=licon_columns, name=f"{cell.name}_row", kit=kit)
+    terminals = place(cell, row)
+    if diode:
+        tie_diode(layout, cell, terminals, kit)
+    return Drawn(cell, terminals, row.devices)
 
 
 # passives: MIM unit array and res_xhigh_po segments

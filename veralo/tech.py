@@ -128,7 +128,8 @@ LAYER_NAMES = (
     "li1.label", "li1.pin", "mcon.drawing", "met1.drawing", "met1.label", "met1.pin",
     "via.drawing", "met2.drawing", "met2.label", "met2.pin", "via2.drawing",
     "met3.drawing", "met3.label", "met3.pin", "via3.drawing", "met4.drawing",
-    "met4.label", "met4.pin", "via4.drawing", "met5.drawing", "capm.drawing", "poly.res", "urpm",
+    "met4.label", "met4.pin", "via4.drawing", "met5.drawing", "met5.label", "met5.pin", "capm.drawing",
+    "poly.res", "urpm",
     "prBoundary.boundary",
 )
 

@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.35
 W=2
 nf=1
 mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -23,14 +24,15 @@ C {lab_pin.sym} -20 0 0 0 {name=lM1g sig_type=std_logic lab=ga}
 C {lab_pin.sym} 20 30 0 0 {name=lM1s sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 0 {name=lM1b sig_type=std_logic lab=b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M2
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.35
 W=2
 nf=1
 mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -41,14 +43,15 @@ C {lab_pin.sym} 180 0 0 0 {name=lM2g sig_type=std_logic lab=gb}
 C {lab_pin.sym} 220 30 0 0 {name=lM2s sig_type=std_logic lab=s}
 C {lab_pin.sym} 220 0 0 0 {name=lM2b sig_type=std_logic lab=b}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
+ad=0.425
+as=0.425
+pd=3.425
+ps=3.425
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.35
 W=2
 nf=1
 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -64,3 +67,4 @@ C {iopin.sym} 240 -200 0 0 {name=p3 lab=ga}
 C {iopin.sym} 320 -200 0 0 {name=p4 lab=gb}
 C {iopin.sym} 400 -200 0 0 {name=p5 lab=s}
 C {iopin.sym} 480 -200 0 0 {name=p6 lab=b}
+T {ad, as, pd and ps are written by python -m veralo.junctions from the drawn layout} -160 -160 0 0 0.2 0.2 {}

@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=1
 W=2
 nf=1
 mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -23,14 +24,15 @@ C {lab_pin.sym} -20 0 0 0 {name=lM1g sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=lM1s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=lM1b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M3
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.5
 W=2
 nf=1
 mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -41,14 +43,15 @@ C {lab_pin.sym} 180 0 0 0 {name=lM3g sig_type=std_logic lab=vb}
 C {lab_pin.sym} 220 30 0 0 {name=lM3s sig_type=std_logic lab=xr}
 C {lab_pin.sym} 220 0 0 0 {name=lM3b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=1
 W=2
 nf=1
 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -59,14 +62,15 @@ C {lab_pin.sym} 380 0 0 0 {name=lM2g sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 30 0 0 {name=lM2s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=lM2b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M4
+ad=0.28
+as=0.28
+pd=2.28
+ps=2.28
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=0.5
 W=2
 nf=1
 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -77,14 +81,15 @@ C {lab_pin.sym} 580 0 0 0 {name=lM4g sig_type=std_logic lab=vb}
 C {lab_pin.sym} 620 30 0 0 {name=lM4s sig_type=std_logic lab=xo}
 C {lab_pin.sym} 620 0 0 0 {name=lM4b sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M5
+ad=0.425
+as=0.425
+pd=3.425
+ps=3.425
+lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"
 L=1
 W=2
 nf=1
 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -98,3 +103,4 @@ C {iopin.sym} 80 -200 0 0 {name=p1 lab=in}
 C {iopin.sym} 160 -200 0 0 {name=p2 lab=out}
 C {iopin.sym} 240 -200 0 0 {name=p3 lab=vb}
 C {iopin.sym} 320 -200 0 0 {name=p4 lab=vdd}
+T {ad, as, pd and ps are written by python -m veralo.junctions from the drawn layout} -160 -160 0 0 0.2 0.2 {}

@@ -22,6 +22,22 @@ RESISTOR_ROW_GAP_NM = 1000
 # how far outside a gate or body the probes for running poly look (nm)
 PROBE_NM = 2
 
+# text layers by the conductor whose net they name
+LABEL_LAYERS = {"li": ("li1.label", "li1.pin"),
+                **{f"met{level}": (f"met{level}.label", f"met{level}.pin") for level in range(1, 6)}}
+
+
+@dataclass(frozen=True)
+class Group:
+    """Matched gates in two halves, each half named by (gate net, drain net) pairs, with half 0 to half 1 in ratio.
+
+    For example Group("mirror", ((("xr", "xr"),), (("xr", "xo"),)), (1, 2)) holds a 1:2 mirror whose gates are
+    on xr, with the reference draining into xr and the output into xo.
+    """
+    name: str
+    halves: tuple
+    ratio: tuple = (1, 1)
+
 
 @dataclass
 class Verdict:
@@ -40,7 +56,8 @@ class Verdict:
 
 @dataclass
 class Channel:
-    """One gate or resistor body: area in nm2, centroid in nm, its net, and the axis its row runs along."""
+    """One gate or resistor body: area in nm2, centroid in nm, its net, the axis its row runs along, and for a gate
+    the nets of the diffusion before and after it along that axis (None where there is none)."""
     polygon: kdb.Polygon
     area: float
     x: float
@@ -49,6 +66,7 @@ class Channel:
     axis: str = None
     dummy: bool = False
     well: str = "p"
+    sides: tuple = ()
 
     def length(self, scale):
         """Length (nm) along the row."""
@@ -68,6 +86,17 @@ class Row:
 
 
 @dataclass
+class Label:
+    """One text on a label or pin layer, its place in nm and the net of the conductor under it (None if none)."""
+    text: str
+    layer: str
+    conductor: str
+    x: float
+    y: float
+    net: int = None
+
+
+@dataclass
 class Unit:
     """One cap_mim_m3_1 unit: its capm box in nm and whether both plates sit on one net."""
     box: kdb.Box
@@ -83,8 +112,8 @@ def plural(amount, word, many=None):
     return f"{amount} {word if amount == 1 else many or word + 's'}"
 
 
-def where(channel):
-    return f"({channel.x / 1000:.3f}, {channel.y / 1000:.3f}) um"
+def where(item):
+    return f"({item.x / 1000:.3f}, {item.y / 1000:.3f}) um"
 
 
 def centroid(polygon, scale):
@@ -138,7 +167,8 @@ def ordered_row(polygon, members):
 
 
 class Geometry:
-    """Gates, resistor bodies, MIM units and taps of one flattened cell, with their nets traced through the stack."""
+    """Gates, resistor bodies, MIM units, taps and labels of one flattened cell, with their nets traced through the
+    stack."""
 
     def __init__(self, layout, cell, kit):
         tech = techmod.load(kit)
@@ -204,9 +234,16 @@ class Geometry:
                 raise RuntimeError(f"gate at {polygon.bbox()} has no poly net")
             area, x, y = centroid(polygon, self.scale)
             well = self.well(polygon)
-            axis = row_axis(polygon.bbox(), runner, reach)
+            box = polygon.bbox()
+            axis = row_axis(box, runner, reach)
+            sides = ()
+            if axis:
+                middle = box.center()
+                probes = ([(box.left - reach, middle.y), (box.right + reach, middle.y)] if axis == "x" else
+                          [(middle.x, box.bottom - reach), (middle.x, box.top + reach)])
+                sides = tuple(self.net_at(l2n, derived["source_drain"], x, y) for x, y in probes)
             self.channels.append(Channel(polygon, area, x, y, net.cluster_id, axis, net.cluster_id in self.rails[well],
-                                         well))
+                                         well, sides))
 
         self.rows = []
         for island in diff.each():
@@ -250,6 +287,22 @@ class Geometry:
             if bottom is None:
                 raise RuntimeError(f"capm at {polygon.bbox()} has no met3 under it")
             self.units.append(Unit(polygon.bbox(), top is not None and top.cluster_id == bottom.cluster_id))
+
+        # Labels name nets but never join them: each text takes the net of its own conductor under it.
+        self.labels = []
+        for conductor, names in LABEL_LAYERS.items():
+            for name in names:
+                texts = kdb.Texts(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
+                for text in texts.each():
+                    point = text.position()
+                    self.labels.append(Label(text.string, name, conductor, point.x * self.scale,
+                                             point.y * self.scale,
+                                             self.net_at(l2n, layers[conductor], point.x, point.y)))
+
+    @staticmethod
+    def net_at(l2n, layer, x, y):
+        net = l2n.probe_net(layer, kdb.Point(x, y))
+        return None if net is None else net.cluster_id
 
     def well(self, polygon):
         point = inner_point(polygon)
@@ -347,6 +400,11 @@ def check_pair(geometry, findings):
     if areas[1] - areas[0] > GRID_NM * GRID_NM / 1e6:
         findings.append(f"pair halves hold {areas[0]:.4f} and {areas[1]:.4f} um2 of gate; they must be equal")
         return None
+    return centroid_summary("pair", halves, findings)
+
+
+def centroid_summary(name, halves, findings):
+    """Compare the area-weighted gate centroids of two halves; a summary part if they meet, else a finding."""
     centres = []
     for gates in halves:
         area = sum(g.area for g in gates)
@@ -354,10 +412,121 @@ def check_pair(geometry, findings):
     dx = abs(centres[0][0] - centres[1][0])
     dy = abs(centres[0][1] - centres[1][1])
     if dx > GRID_NM + 1e-6 or dy > GRID_NM + 1e-6:
-        findings.append(f"pair gate centroids differ by dx {number(dx)} nm, dy {number(dy)} nm "
+        findings.append(f"{name} gate centroids differ by dx {number(dx)} nm, dy {number(dy)} nm "
                         f"(limit {GRID_NM} nm on each axis)")
         return None
-    return f"pair centroids {number(dx)} nm, {number(dy)} nm apart"
+    return f"{name} centroids {number(dx)} nm, {number(dy)} nm apart"
+
+
+def sequence(value):
+    return isinstance(value, (tuple, list))
+
+
+def group_problem(group):
+    """What is wrong with a Group's fields, or None when it can be checked."""
+    if not isinstance(group.name, str) or not group.name.strip():
+        return f"malformed group {group.name!r}: its name must be a non-empty string"
+    start = f"malformed group {group.name}:"
+    halves = group.halves
+    if not sequence(halves) or len(halves) != 2:
+        return f"{start} it needs exactly two halves, got {halves!r}"
+    for index, half in enumerate(halves):
+        if not sequence(half) or not half:
+            return f"{start} half {index} names no (gate net, drain net) pair, got {half!r}"
+        for pair in half:
+            if not sequence(pair) or len(pair) != 2 or not all(isinstance(n, str) and n.strip() for n in pair):
+                return f"{start} half {index} holds {pair!r} where a (gate net, drain net) pair of two names belongs"
+    ratio = group.ratio
+    if (not sequence(ratio) or len(ratio) != 2
+            or not all(isinstance(v, int) and not isinstance(v, bool) and v > 0 for v in ratio)):
+        return f"{start} ratio {ratio!r} is not two positive whole numbers"
+    shared = sorted(set(map(tuple, halves[0])) & set(map(tuple, halves[1])))
+    if shared:
+        gate, drain = shared[0]
+        return f"{start} gate {gate} with drain {drain} is named in both halves"
+    return None
+
+
+def describe(half):
+    return " or ".join(f"gate {gate} drain {drain}" for gate, drain in half)
+
+
+def check_groups(geometry, groups, findings):
+    """Labels first, then each group in turn; returns one summary part (or None) for each group."""
+    if not groups:
+        return []
+
+    # every label on a conductor of its own layer
+    for label in geometry.labels:
+        if label.net is None:
+            findings.append(f"label {label.text} on {label.layer} at {where(label)} sits on no {label.conductor}")
+
+    # each name the groups use on exactly one net
+    named = {name for group in groups for half in group.halves for pair in half for name in pair}
+    nets = {}
+    for name in sorted(named):
+        placed = {}
+        for label in geometry.labels:
+            if label.text == name and label.net is not None:
+                placed.setdefault(label.net, label)
+        if len(placed) > 1:
+            findings.append(f"label {name} sits on {len(placed)} nets, at "
+                            f"{', '.join(where(label) for label in placed.values())}")
+        elif placed:
+            nets[name] = next(iter(placed))
+    return [check_group(geometry, group, nets, findings) for group in groups]
+
+
+def check_group(geometry, group, nets, findings):
+    name = group.name
+    resolved = True
+    for net in dict.fromkeys(n for half in group.halves for pair in half for n in pair):
+        if net in nets:
+            continue
+        resolved = False
+        if not any(label.text == net for label in geometry.labels):
+            findings.append(f"net {net} named by the {name} has no label in the cell")
+    if not resolved:
+        return None
+
+    # sort active gates into halves by gate net and either source/drain net
+    keys = [{(nets[gate], nets[drain]) for gate, drain in half} for half in group.halves]
+    gate_nets = {gate for key in keys for gate, _ in key}
+    halves, both = ([], []), []
+    for channel in geometry.channels:
+        if channel.dummy or channel.net not in gate_nets:
+            continue
+        if channel.axis is None:
+            findings.append(f"{name} gate at {where(channel)} runs no single way, so its drain is not known")
+            return None
+        inside = [any(channel.net == gate and drain in channel.sides for gate, drain in key) for key in keys]
+        if all(inside):
+            both.append(channel)
+        for gates, held in zip(halves, inside):
+            if held:
+                gates.append(channel)
+    if both:
+        more = f", as do {plural(len(both) - 1, 'other')}" if len(both) > 1 else ""
+        findings.append(f"{name} gate at {where(both[0])} belongs to both halves{more}")
+        return None
+    empty = [index for index, gates in enumerate(halves) if not gates]
+    for index in empty:
+        findings.append(f"{name} half {index} ({describe(group.halves[index])}) holds no gate")
+    if empty:
+        return None
+
+    # counts and areas in the ratio, areas per ratio unit within the pair's tolerance
+    first, second = group.ratio
+    counts = [len(gates) for gates in halves]
+    if counts[0] * second != counts[1] * first:
+        findings.append(f"{name} halves hold {counts[0]} and {counts[1]} gates where the ratio is {first}:{second}")
+        return None
+    areas = [sum(g.area for g in gates) for gates in halves]
+    if abs(areas[0] * second - areas[1] * first) > GRID_NM * GRID_NM * first * second:
+        findings.append(f"{name} halves hold {areas[0] / 1e6:.4f} and {areas[1] / 1e6:.4f} um2 of gate "
+                        f"where the ratio is {first}:{second}")
+        return None
+    return centroid_summary(name, halves, findings)
 
 
 def check_resistors(geometry, findings):
@@ -416,15 +585,38 @@ CHECKS = {"ring": check_ring, "rows": check_rows, "pair": check_pair, "mim": che
           "resistors": check_resistors}
 
 
-def check(gds, cell_name, expect=(), kit="sky130A"):
-    """Check one cell of one GDS for the expected rings, rows with end dummies, pair centroids and dummy rings."""
-    expect = set(expect)
-    if "pair" in expect:
-        expect.add("rows")
-    unknown = sorted(expect - set(EXPECTATIONS))
+def read_expectations(expect):
+    """Expectation names and Groups from one entry, with a finding for each that can't be checked."""
+    words, groups, problems = set(), [], []
+    try:
+        entries = list(expect)
+    except TypeError:
+        return words, groups, [f"expectations must be a set of names and Groups, got {expect!r}"]
+    for entry in entries:
+        if isinstance(entry, Group):
+            problem = group_problem(entry)
+            if problem:
+                problems.append(problem)
+            elif entry not in groups:
+                groups.append(entry)
+        elif isinstance(entry, str):
+            words.add(entry)
+        else:
+            problems.append(f"expectation {entry!r} is neither a name nor a Group")
+    if "pair" in words or groups:
+        words.add("rows")
+    unknown = sorted(words - set(EXPECTATIONS))
     if unknown:
-        return Verdict(cell_name, False, [f"unknown expectation {', '.join(unknown)} "
-                                          f"(known: {', '.join(EXPECTATIONS)})"])
+        problems.insert(0, f"unknown expectation {', '.join(unknown)} (known: {', '.join(EXPECTATIONS)})")
+    groups.sort(key=lambda group: (group.name, repr(group.halves), repr(group.ratio)))
+    return words, groups, problems
+
+
+def check(gds, cell_name, expect=(), kit="sky130A"):
+    """Check one cell of one GDS against an entry that mixes expectation names and Groups."""
+    expect, groups, problems = read_expectations(expect)
+    if problems:
+        return Verdict(cell_name, False, problems)
     path = Path(gds)
     if not path.is_file():
         return Verdict(cell_name, False, [f"{path} is missing"])
@@ -443,6 +635,7 @@ def check(gds, cell_name, expect=(), kit="sky130A"):
         for name in EXPECTATIONS:
             if name in expect:
                 measured.append(CHECKS[name](geometry, findings))
+        measured += check_groups(geometry, groups, findings)
     except Exception as error:
         return Verdict(cell_name, False, [f"check crashed on {path}: {type(error).__name__}: {error}"])
 
@@ -457,8 +650,8 @@ def main(argv=None):
     from veralo import cells
 
     parser = argparse.ArgumentParser(prog="python -m veralo.checks.structure",
-                                     description="check guard rings, row dummies, pair centroids and dummy rings "
-                                                 "in built GDS")
+                                     description="check guard rings, row dummies, pair and group centroids and "
+                                                 "dummy rings in built GDS")
     parser.add_argument("--gds", required=True, help="folder of CELL.gds files")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell of veralo.cells)")
     args = parser.parse_args(argv)
@@ -478,4 +671,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the imported module, so entries built with veralo.checks.structure.Group are of this Group class
+    from veralo.checks import structure
+    sys.exit(structure.main())
