@@ -55,7 +55,7 @@ contact-study: venv netlists
 check-structure:
 	$(RUN) -m veralo.checks.structure --gds build/gds
 
-# Compare the MOS test cells' schematic junctions with the netlists that signoff run signoff/primitives.toml extracts
+# Compare the transistor test cells' schematic junctions with the netlists that signoff run signoff/primitives.toml extracts
 check-junctions:
 	$(RUN) -m veralo.junctions --extracted build/signoff/primitives/netlists --netlists build/netlist
 

@@ -11,7 +11,8 @@ shown with a number is listed below with the fix that the Veralo architecture
 now carries.
 
 The layout primitives (via stack, multi-finger LVT MOS, closed p-tap guard ring,
-common-centroid pair, cascode mirror, MIM unit array and res_xhigh_po segments),
+NMOS and PMOS common-centroid pairs, split load, cascode and plain mirrors, MIM
+unit array and res_xhigh_po segments),
 the structure check and the loop model are built. The OTA, the integrator and the LDO do not
 exist yet, so most of the tests named here are not built. Each such row says so
 and, where one exists, names its entry in ``signoff/pending``.
@@ -284,9 +285,9 @@ Findings on the OTA layout change
 ---------------------------------
 
 The review of the OTA layout change found five faults (L1 to L5) in the plan
-for the structure check and the block layout. L3 is fixed in the structure
-check. L1, L2, L4 and L5 belong to the matched rows and the OTA's main stack,
-which are not built yet.
+for the structure check and the block layout. L1 and L3 are fixed in the
+structure check, and the matched rows of the OTA are built. L2, L4 and L5
+belong to the OTA's main stack and its block, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +298,23 @@ which are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - Halves keyed on gate nets fit only the input pair. In the split load
+       they become vbp against vcmfb, 32 against 8 units, so a correct load
+       fails, and a load with every M7 unit left of every M8 unit passes,
+       because its drains are never compared. A mirror's reference and output
+       share one gate net, so they share one centre in any unit order.
+     - high
+     - Each check entry names its halves by (gate net, drain net) pairs with
+       the expected unit ratio (``veralo.checks.structure.Group``). Net names
+       come from labels, connectivity still from polygons.
+     - ``test_split_load``, ``test_split_load_side_by_side``,
+       ``test_load_not_keyed_on_gate_nets``, ``test_mirror`` (interleaved
+       passes, apart fails), ``test_mirror_wrong_ratio`` and
+       ``test_group_named_pair`` in ``tests/test_structure.py``, and the
+       entries of ``pload_split``, the mirrors and the pairs in
+       ``veralo.cells.STRUCTURE``, which ``make check-structure`` runs on the
+       built cells. The OTA's own entries come with the OTA layout.
    * - L3
      - The structure check traced capacitors and resistors as wires. via3
        joined the met3 under capm to met4, and poly ran through res_xhigh_po,

@@ -3,7 +3,9 @@ Layout primitives
 
 Each primitive is a function in ``veralo.layout`` that draws one cell into a
 ``klayout.db.Layout`` (database unit 1 nm) and returns a ``Drawn`` object: the
-cell and the shapes of its terminals in the cell's own frame. Every coordinate
+cell, the shapes of its terminals in the cell's own frame and, for transistors,
+a ``Finger`` record of each drawn finger (its gate, source and drain nets, W, L
+and its share of the diffusion on each side). Every coordinate
 lies on the 5 nm grid. The rule values come from the kit on this machine, read
 by ``veralo.tech`` from the KLayout DRC deck, the KLayout layer properties and
 the Magic tech file under ``$PDK_ROOT/sky130A/libs.tech``. The largest
@@ -17,7 +19,10 @@ spacing of its contact slots) are kept in ``veralo.tech.MANUAL_RULES``.
 You place a primitive in a parent cell with ``veralo.layout.place``, which
 returns the terminals moved to the parent's frame. Labels belong in the top
 cell only, and ``Painter.label`` draws the pin shape and the text on a metal's
-pin and label layers.
+pin and label layers. ``Painter.text`` draws the text alone, which names an inner net
+without making it a port, because Magic reads a text without a pin shape as a
+net name. The mirror test cells name their middle nodes ``xr`` and ``xo`` that
+way for the structure check.
 
 Primitives
 ----------
@@ -45,18 +50,34 @@ Primitives
    * - ``common_centroid_pair``
      - finger width and L in um, pattern of units A and B (rows separated
        by ``/``, for example ``ABBA`` or ``ABBA/BAAB``), fingers per unit
-       (even), row-end dummies on or off
+       (even), row-end dummies on or off, kind (one row only for ``p``),
+       licon columns per net
      - ``ga``, ``gb``, ``rail``: met1 gate tracks; ``da``, ``db``: met2
-       buses; ``s``: met1 bus. With two rows or more, a met3 riser for each
-       net comes first
+       buses; ``s``: met1 bus (met2 in a PMOS pair, whose ``rail`` is the
+       met1 bus over the n-tap). With two rows or more, a met3 riser for
+       each net comes first
+   * - ``split_load``
+     - finger width and L in um, one row of units A, B (fixed parts) and
+       a, b (CMFB parts), fingers per unit (even), kind (``p`` by default),
+       dummies, licon columns per net; ``split_pattern(fixed_units,
+       cmfb_units)`` gives a symmetric pattern
+     - ``gf``, ``gc``, ``rail``: met1 gate tracks; ``da``, ``db``: met2
+       buses; ``rail``: met1 bus and tap
    * - ``cascode_mirror``
      - kind, finger width, mirror and cascode L in um, reference units, output
-       ratio, dummies, diode connection
+       ratio, mirror and cascode fingers per unit, dummies, diode connection,
+       licon columns per net
      - ``in``, ``out``, ``xr``, ``xo``: met2 buses; ``g``, ``vb``: met1
        tracks; ``rail``: met1 track, bus and tap
+   * - ``current_mirror``
+     - kind, finger width and L in um, reference units, output ratio, fingers
+       per unit (even), dummies, diode connection, licon columns per net
+     - ``in``, ``out``: met2 buses; ``g``: met1 track; ``rail``: met1 track,
+       bus and tap
    * - ``mos_row``
      - kind, finger width, the L and gate net of each finger, the net of each
-       source or drain column, the order of the tracks and buses, rail, tap
+       source or drain column, the order of the tracks and buses, rail, tap,
+       licon columns per net
      - one met1 track for each gate net and one bus for each column net
    * - ``mim_array``
      - unit width and length in um, rows, columns, dummy ring on or off
@@ -90,7 +111,7 @@ the corners.
 Matched rows
 ------------
 
-The common-centroid pair and the cascode mirror are both drawn by ``mos_row``,
+The pairs, the split load and the mirrors are all drawn by ``mos_row``,
 which lays one horizontal diffusion under vertical poly fingers. Each finger runs
 up to the li and met1 track of its own gate net, where it is contacted, so
 fingers of different nets can alternate in any order. The tracks lie above the
@@ -100,6 +121,15 @@ to the bus of its net. The buses lie below the diffusion, nearest first, on met2
 with one via on each strip, except the outermost, which is met1 and needs no
 via. A rail track runs the whole row, and rail columns at the row ends reach up
 to it, so dummies at the ends tie to the same rail as the sources below.
+
+Each column holds one licon column unless ``licon_columns`` gives its net more,
+for example ``{"s": 3}`` for three on every source of a pair. The columns stand
+0.18 um apart as in the MOS, the diffusion between gates widens to fit them, and
+the met1 strip widens to cover their mcon. Keep one column on a drain whose node
+is capacitance-limited, such as the OTA's outputs. The same finger plan gives
+each finger's ``Finger`` record. A region between two gates is shared half and
+half by them, a region at a row end belongs to its one gate, and each region
+counts with its gate edges, as Magic extracts it.
 
 The pair is an NMOS LVT device of units A and B, where each unit is source,
 drain, source across its fingers, so neighbouring units share a source. A dummy
@@ -112,15 +142,40 @@ in every row are joined by a met3 riser on the right.
 
 In a single ABBA row the A units sit at the row ends. The source column that an
 end unit shares with its dummy carries only that unit's current, so half A sees
-less source drop than half B and carries about 0.07 to 0.1 % more current (the
-``pair_abba_balance`` figures below). The two-row ABBA over BAAB pattern puts
-both halves at the row ends equally and brings the difference under 1e-6. Use the
-two-row pattern where the pair's offset matters.
+less source drop than half B and carries about 0.07 to 0.1 % more current with
+one column on each source (the ``pair_abba_balance`` figures below, 0.00099 at
+ff against the row's 0.001). Three source columns cut the source drop, and the
+same row as ``pair_abba_s3`` reads 0.00020 at ff. The two-row ABBA over BAAB
+pattern puts both halves at the row ends equally and brings the difference under
+1e-6. Use the two-row pattern, or three source columns, where the pair's offset
+matters.
+
+A PMOS pair (``kind="p"``) is one row inside its own n-well, with the n-tap
+under a met1 rail bus below the others. Its dummies sit between the rail and the
+common source, with their gates on the rail track, so they are off and tie to
+the n-tap through the row itself. More than one row is refused, because rows
+0.4 um apart that each draw their own n-well break the 1.27 um well spacing
+(nwell.2a). The An booster's input pair is this kind.
+
+The split load is one row whose halves are the two drains (``da``, ``db``, the
+OTA's ``yp`` and ``yn``). Each half has a fixed part on gate net ``gf`` (A and
+B units) and a CMFB part on ``gc`` (a and b units), with every source, the
+dummies and the body tap on the rail. The CMFB part may hold at most a fifth of
+each half's units (architecture, current and speed budget), and a pattern with
+unequal halves or without a CMFB part is refused. ``split_pattern(8, 2)`` gives
+``ABBAABBAabbaABBAABBA``. The fixed units lie outside and the CMFB units in the
+middle, and the pattern is its own mirror image, so each part of each half
+shares the row's centre. Both counts must therefore be even.
 
 The cascode mirror stacks the mirror and cascode devices in series in one
 diffusion. A unit is rail, mirror finger, middle node, cascode finger, drain,
 cascode finger, middle node, mirror finger, rail, so each unit of the reference
-and of the output holds two fingers of each device. The reference units sit in
+and of the output holds two fingers of each device by default. With
+``mirror_fingers`` or ``cascode_fingers`` a unit holds more: half of each on
+either side of the drain, alternating between the rail and the middle node for
+the mirror and between the middle node and the drain for the cascode. Each side
+must end on the next node, so both counts are twice an odd number (2, 6,
+10, ...). ``pmirror_m6c2`` has six mirror and two cascode fingers in a unit. The reference units sit in
 the middle of the output units, symmetric where the counts allow (for 2 and 4,
 ``OORROO``). The middle nodes of the reference and of the output are contacted
 and joined on their own buses (``xr``, ``xo``). The mirror and the cascode share
@@ -128,6 +183,10 @@ the finger width, so they are sized by L and unit count. With ``diode=True`` a
 met2 riser on the left ties the mirror gates to the reference drain, which makes
 a wide-swing mirror with the cascode gates on their own bias (``vb``). The body
 tap runs under the rail bus, inside the n-well for the PMOS.
+
+``current_mirror`` is the same without the cascode, for the tail and the bias
+mirrors. A unit is rail, finger, drain, finger, rail, with an even finger count,
+and the diode ties the gates to the reference drain.
 
 Passives
 --------
@@ -202,6 +261,25 @@ call leaves the layout as it was. The message names the parameter and the rule.
    * - Pair fingers per unit
      - even, 2 or more, so every unit ends on a source
      -
+   * - Pair kind
+     - ``n`` or ``p``, and one row for ``p``
+     - nwell.2a between rows that each draw a well
+   * - Split load pattern
+     - one row of A, B, a and b, as many A as B and a as b, at least one of
+       each, and a CMFB fraction a / (A + a) of 0.2 or less
+     - the OTA's CMFB budget
+   * - ``split_pattern`` units
+     - even whole numbers of 2 or more, fraction as above
+     -
+   * - Mirror and cascode fingers per unit
+     - twice an odd number (2, 6, 10, ...)
+     -
+   * - Plain mirror fingers per unit
+     - even, 2 or more
+     -
+   * - Licon columns per net on a row
+     - a whole number from 1 to 3, on a net that the row holds
+     - as for the MOS
    * - Pair, mirror and row finger width and L
      - as for the MOS
      - diff/tap.2, poly.1b
@@ -236,29 +314,44 @@ layout, and ``make views`` writes ``build/gds/CELL.gds`` and
 ``build/netlist/CELL.spice``. Each port is labelled on metal in the top cell, and
 the labels must equal the schematic's pins (``tests/test_build.py``).
 
-The MOS test cells take their devices from ``veralo.cells.MOS_DEVICES``. Their
-schematics carry the drawn source and drain area and perimeter (``ad``, ``as``,
-``pd``, ``ps`` per finger, with ``mult`` equal to the finger count), so a
-simulation of the schematic sees the drawn junctions. ``python -m
-veralo.junctions`` writes them from ``veralo.layout.mos_junctions``, together with
-an instance ``lvs_format`` that puts them in the LVS netlist, and ``--check``
-reports a schematic that has drifted from the layout. Each region counts whole,
-its gate edges included, as Magic extracts it, and a region shared by two
-fingers counts once. ``tests/test_contacts.py`` compares them with the drawn
-diffusion and, for ``nmos_f4`` with one column, with a count by hand (0.85 and
-0.56 um2, 7.70 and 5.12 um).
+The MOS test cells take their devices from ``veralo.cells.MOS_DEVICES``. Every
+test cell with transistors returns its drawn fingers in its schematic's net
+names, and its schematic carries the drawn source and drain area and perimeter
+(``ad``, ``as``, ``pd``, ``ps`` per finger, with ``mult`` counting the fingers),
+so a simulation of the schematic sees the drawn junctions. ``python -m
+veralo.junctions`` netlists each schematic, matches its instances to the drawn
+fingers by kind, gate net, source and drain nets, W and L, and writes the
+figures together with an instance ``lvs_format`` that puts them in the LVS
+netlist. It fails when the schematic and the layout hold different devices (a
+finger count that differs, or a device on either side only), so the two device
+lists, dummies included, are compared on every run. ``--check`` reports a
+schematic that has drifted from the layout. ``tests/test_contacts.py`` compares
+the MOS figures with ``veralo.layout.mos_junctions`` and, for ``nmos_f4`` with
+one column, with a count by hand (0.85 and 0.56 um2, 7.70 and 5.12 um).
+``tests/test_rows.py`` compares the row figures with the drawn diffusion and
+with two rows counted by hand.
 
 Netgen's setup for the kit drops these four properties before it compares
 devices, so they cause no LVS property error and LVS does not check them
 either. ``make check-junctions`` is the project's own comparison. It reads the
 netlists that ``signoff run signoff/primitives.toml`` extracts
 (``build/signoff/primitives/netlists``), sums the source and drain area and
-perimeter of every MOS on each net, and fails on any net of a MOS test cell
-whose totals differ from the schematic netlist's by more than 0.1 % (of at
+perimeter of every MOS on each net, and fails on any net of a transistor test
+cell whose totals differ from the schematic netlist's by more than 0.1 % (of at
 least 1 um2 or 1 um), or that has junctions in only one of the two. ``make
-test`` runs it after signoff. In ``make test`` of 2026-12-20 the totals of all
-six MOS test cells were equal on each net. The pair and mirror schematics do not
-carry junctions yet.
+test`` runs it after signoff.
+
+Dummies whose source and drain are one net (the NMOS pair's and the mirrors')
+are summed apart. Magic 8.3 gives such a device the area and perimeter of one
+side only and zero for the other, so the extracted netlists hold half the
+drawn diffusion of those dummies (0.85 of 1.70 um2 in ``pair_abba``). The
+comparison requires the same nets on both sides and fails if the extracted
+total exceeds the drawn one, and it prints both. The schematics keep the drawn
+figure, which is the diffusion that is really there. The extracted netlist
+therefore lacks about 1 fF of junction capacitance on such a dummy's net. After
+``signoff run signoff/primitives.toml`` of 2026-12-20 (the run that gives the
+figures below), ``make check-junctions`` found the other totals of all 15
+transistor test cells equal on every net.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +414,34 @@ carry junctions yet.
      - the same in PMOS, n-tap in n-well
      - 170.13
      - ratio 2.0029 (ff)
+   * - ``pair_abba_s3``
+     - ``pair_abba`` with three licon columns on every source
+     - 86.95
+     - imbalance 0.00020 (ff)
+   * - ``ppair_abba``
+     - PMOS pair, one ABBA row of units of 2 fingers of 2 x 0.35 um, three
+       source columns, a dummy at each end between vdd and the source, n-tap
+       in n-well on vdd
+     - 58.26
+     - imbalance 0.00043 (ff)
+   * - ``pmirror_m6c2``
+     - PMOS cascode mirror 1:2, 1 reference and 2 output units of six mirror
+       fingers (L 1 um) and two cascode fingers (L 0.5 um) of 2 um,
+       dummies, n-tap in n-well
+     - 188.23
+     - ratio 2.0016 (ff)
+   * - ``nmirror_plain``
+     - NMOS mirror 1:4 without cascode, 1 reference and 4 output units of 2
+       fingers of 2 x 1 um, dummies, p-tap
+     - 75.66
+     - ratio 4.0043 (ff)
+   * - ``pload_split``
+     - split PMOS load, ``ABBAABBAabbaABBAABBA`` of units of 2 fingers of
+       2 x 0.5 um (16 fixed and 4 CMFB fingers on each of ``yp`` and
+       ``yn``), three columns on the vdd sources and one on the drains,
+       dummies, n-tap in n-well
+     - 253.24
+     - imbalance 0.00017 (ss), CMFB share 0.1998 (ss)
    * - ``res_xhigh_chain``
      - 4 res_xhigh_po segments of 0.69 x 0.6 um in series (7.56 kohm at tt,
        R1 of the first integrator) with a dummy at each end, inside a p-tap
@@ -334,8 +455,9 @@ carry junctions yet.
      - ratio 1.0173 (ff)
 
 The areas and figures come from ``signoff run signoff/primitives.toml``
-(signoff 1.6c, 2026-12-19), with the extracted netlists carrying wiring
-resistance and capacitance (``parasitics = "rc"``).
+(signoff 1.6c, 2026-12-20), with the extracted netlists carrying wiring
+resistance and capacitance (``parasitics = "rc"``). The figures of the cells
+that were there before are unchanged from the run of 2026-12-19.
 
 Sign-off
 --------
@@ -365,14 +487,28 @@ rows. Each row's bounds were written before its first run.
      - 4.5297, 4.5295, 4.5297
    * - ``pair_dc``
      - half A over half B minus one, both gates at 0.78 V, drains at VDD, a
-       tail of 1 uA per um of width
+       tail of 1 uA per um of width; the PMOS pair with its gates at 0.4 V,
+       its drains on ground and the tail from VDD
      - -0.001 to 0.001
-     - 0.00085, 0.00069, 0.00099 (one row); 8.5e-7, 7.2e-7, 9.8e-7 (two rows)
+     - 0.00085, 0.00069, 0.00099 (one row); 0.00017, 0.00014, 0.00020 (one
+       row, three source columns); 8.5e-7, 7.2e-7, 9.8e-7 (two rows);
+       0.00038, 0.00034, 0.00043 (PMOS)
    * - ``mirror_dc``
-     - output over reference current at 20 uA in, the cascode gates 0.2 V
-       beyond the diode, the output held at the input's voltage
-     - 1.98 to 2.02
-     - 2.0023, 2.0018, 2.0028 (NMOS); 2.0025, 2.0021, 2.0029 (PMOS)
+     - output over reference current, 20 uA in (10 uA for the plain mirror),
+       the cascode gates 0.2 V beyond the diode, the output held at the
+       input's voltage
+     - 1.98 to 2.02 (3.96 to 4.04 for 1:4)
+     - 2.0023, 2.0018, 2.0028 (NMOS); 2.0025, 2.0021, 2.0029 (PMOS);
+       2.0014, 2.0011, 2.0016 (PMOS, six mirror fingers); 4.0036, 4.0030,
+       4.0043 (plain NMOS 1:4)
+   * - ``split_load``
+     - ``yp`` over ``yn`` current minus one, both parts on one gate bias
+       0.55 V below VDD, the drains 0.5 V below it; and on each drain the
+       CMFB gate's share of the transconductance, from an ac run of two
+       copies at the same operating point, one driven at each gate
+     - -0.001 to 0.001; share 0.198 to 0.202
+     - 0.00015, 0.00017, 0.00015; share 0.1998 on both drains at every
+       corner
    * - ``res_dc``
      - resistance of the chain against four kit res_xhigh_po_0p69 of the drawn
        segment in series, 0.1 V across each
@@ -384,8 +520,17 @@ rows. Each row's bounds were written before its first run.
      - 1.00 to 1.05, share 0.01 or less
      - 1.0151, 1.0133, 1.0173; share 0.0022, 0.0019, 0.0025
 
-Every row is met, and the run of 2026-12-19 ends in ``SIGNOFF PASS``. The MOS rows needed the
+Every row is met, and the run of 2026-12-20 ends in ``SIGNOFF PASS``. The MOS rows needed the
 extra source columns described in the next section.
+
+The CMFB share first compared the CMFB part alone (the fixed gates on VDD) with
+both parts on. That read 0.2015, 0.2024 and 0.2015 and missed the row at ss,
+because the supply rail of the row then carries a fifth of the current and
+drops less, which raises the CMFB part's gate drive alone. The bench now drives
+each gate with an ac source at one shared operating point, which is the share
+of the load that the CMFB loop moves. On the schematic netlist it reads exactly
+0.2 (``signoff sim signoff/primitives.toml split_load --schematic``), and the
+extracted 0.1998 is the wiring's.
 
 The stack row is the hand figure of the stack within 5 %. Magic's tech file gives
 9.3 ohm per mcon, 4.5 per via, and 3.41 per via2 and via3, and the 1 x 1 um stack
@@ -508,17 +653,17 @@ its top plate is on the net of the met3 under it.
      - Cells
      - Fails when
    * - ring
-     - ``nmos_ring``, ``pair_abba``, ``pair_2d``
+     - ``nmos_ring``, ``pair_abba``, ``pair_2d``, ``pair_abba_s3``
      - no tap shape is a closed loop ("guard ring is not a closed loop of
        tap"), or no closed loop of the tap of a gate's own well encloses every
        gate of that well ("closed p-tap loop holds")
    * - rows
-     - ``nmirror``, ``pmirror``, and every pair
+     - every cell with a pair or a group
      - there is no matched row, a matched row's gates do not all run one way,
        a matched row has an active gate at either end ("matched row lacks a
        dummy at"), or an end dummy's gate length differs from its neighbour's
    * - pair
-     - ``pair_abba``, ``pair_2d``
+     - none of the test cells, which name their halves in a ``Group``
      - the matched rows do not hold exactly two gate nets, the two halves
        (every active gate on each net, inside a matched row or not) differ in
        gate count or gate area, or their gate-area centroids differ by more
@@ -534,7 +679,9 @@ its top plate is on the net of the met3 under it.
        bodies of more than one size, or a row has an active body at either end
        ("resistor row lacks a dummy at")
    * - ``Group``
-     - none yet
+     - a group named pair in every pair cell; mirror and cascode groups in
+       ``nmirror``, ``pmirror`` and ``pmirror_m6c2``, a mirror group in
+       ``nmirror_plain``; load, fixed part and CMFB part in ``pload_split``
      - see Groups below (a group also expects rows)
 
 ``make check-structure`` checks every built cell and prints one line for each. A

@@ -235,8 +235,7 @@ def tie_gate(sketch, x, letter, bus):
 
 def placed_cell(sketch, name):
     """A test cell of veralo.cells drawn into the sketch's layout and placed in its top cell."""
-    built = cells.CELLS[name](sketch.layout)
-    built = getattr(built, "cell", built)
+    built = cells.CELLS[name](sketch.layout).cell
     sketch.cell.insert(kdb.CellInstArray(built.cell_index(), kdb.Trans()))
 
 
@@ -787,6 +786,23 @@ def test_load_not_keyed_on_gate_nets(tmp_path):
     verdict = run(sketch, tmp_path, {"pair"})
     assert not verdict.passed
     assert "pair halves hold 4 and 8 gates; they must be equal" in verdict.line()
+
+
+@pytest.mark.parametrize("pattern,passes", [(lay.split_pattern(8, 2), True), ("AAAAAAAAaaBBBBBBBBbb", False),
+                                             ("ABBAABBAaabbABBAABBA", False)], ids=["symmetric", "apart", "cmfb_off"])
+def test_drawn_split_load(tmp_path, pattern, passes):
+    print(f"split_load {pattern} from the primitive, labelled as pload_split, against its entry")
+    sketch = Sketch(f"drawn_load_{'ok' if passes else 'bad'}")
+    load = lay.split_load(sketch.layout, 2.0, 0.5, pattern, licon_columns={"rail": 3}, name="drawn_load")
+    terminals = lay.place(sketch.cell, load)
+    paint = lay.Painter(sketch.layout, sketch.cell)
+    for net, shapes in terminals.items():
+        metal, box = shapes[0]
+        paint.label(metal, cells.LOAD_NAMES[net], box)
+    verdict = run(sketch, tmp_path, cells.STRUCTURE["pload_split"])
+    assert verdict.passed == passes
+    if not passes:
+        assert "CMFB part gate centroids differ by" in verdict.line()
 
 
 @pytest.mark.parametrize("units,passes", [("OORROOOORROO", True), ("RRRROOOOOOOO", False)],

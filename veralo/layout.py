@@ -856,9 +856,8 @@ def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummi
     check_width("width", width, kit_tech)
     check_length("length", length)
 
-    cell = new_cell(layout, name or f"{'p' if kind == 'p' else ''}pair_{text.lower()}")
     outer = "rail" if kind == "p" and dummies else "s"
-    drawn = []
+    plans = []
     for r, row in enumerate(rows):
         gates, columns = [], [outer]
         if dummies:
@@ -877,9 +876,14 @@ def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummi
             halves.reverse()
         tracks = (["rail"] if dummies else []) + [f"g{h}" for h in halves]
         buses = [f"d{h}" for h in halves] + ["s"] + (["rail"] if kind == "p" else [])
-        drawn.append(mos_row(layout, kind, width, [length] * len(gates), gates, columns, tracks, buses,
-                             rail="rail" if dummies or kind == "p" else None, tap=kind == "p",
-                             licon_columns=licon_columns, name=f"{cell.name}_row{r}", kit=kit))
+        plans.append((gates, columns, tracks, buses))
+    check_net_columns(licon_columns, [net for plan in plans for net in plan[1]])
+
+    cell = new_cell(layout, name or f"{'p' if kind == 'p' else ''}pair_{text.lower()}")
+    drawn = [mos_row(layout, kind, width, [length] * len(gates), gates, columns, tracks, buses,
+                     rail="rail" if dummies or kind == "p" else None, tap=kind == "p", licon_columns=licon_columns,
+                     name=f"{cell.name}_row{r}", kit=kit)
+             for r, (gates, columns, tracks, buses) in enumerate(plans)]
 
     nets = ["da", "db", "s", "ga", "gb"] + (["rail"] if dummies or kind == "p" else [])
     terminals = join_placed(layout, cell, drawn, nets, kit)
@@ -950,6 +954,8 @@ def split_load(layout, width, length, pattern, fingers=2, kind="p", dummies=True
     if dummies:
         gates.append("rail")
         columns.append("rail")
+
+    check_net_columns(licon_columns, columns)
 
     cell = new_cell(layout, name or f"{kind}load_{pattern}")
     row = mos_row(layout, kind, width, [length] * len(gates), gates, columns,
@@ -1027,6 +1033,8 @@ def cascode_mirror(layout, kind, width, mirror_length, cascode_length, units=2, 
     tracks = (["rail"] if dummies else []) + ["g", "vb"]
     buses = ["xr", "xo", "in", "out", "rail"]
 
+    check_net_columns(licon_columns, columns)
+
     cell = new_cell(layout, name or f"{kind}mirror_{units}x{ratio}")
     row = mos_row(layout, kind, width, lengths, gates, columns, tracks, buses, rail="rail", tap=True,
                   licon_columns=licon_columns, name=f"{cell.name}_row", kit=kit)
@@ -1065,6 +1073,8 @@ def current_mirror(layout, kind, width, length, units=1, ratio=1, fingers=2, dum
         gates.append("rail")
         columns.append("rail")
     tracks = (["rail"] if dummies else []) + ["g"]
+
+    check_net_columns(licon_columns, columns)
 
     cell = new_cell(layout, name or f"{kind}mirror_plain_{units}x{ratio}")
     row = mos_row(layout, kind, width, [length] * len(gates), gates, columns, tracks, ["in", "out", "rail"],

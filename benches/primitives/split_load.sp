@@ -19,7 +19,7 @@ Vcn cn 0 {vdd - 0.5}
 set num_threads=1
 op
 let imbalance = i(Vyp) / i(Vyn) - 1
-let current_ua = -1e6 * i(Vyp)
+let current_ua = 1e6 * i(Vyp)
 print imbalance current_ua
 
 * share of each drain's transconductance that the CMFB gate drives, at the one operating point of both copies

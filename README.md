@@ -2,7 +2,7 @@
 
 Veralo is a Python library of SKY130 layout primitives and the low-noise analog blocks drawn with them. Its first customer is the front end of a fourth-order continuous-time sigma-delta modulator clocked at 125 MHz with an oversampling ratio of 25: a gain-boosted telescopic OTA at 1.4 V, its first integrator and a capless LDO.
 
-Two parts are built today. The layout primitives are via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with one to three licon columns on each source and drain, their straps and body tap, the closed p-tap guard ring, common-centroid LVT pairs in one or more rows with row-end dummies, NMOS and PMOS cascode mirrors, cap_mim_m3_1 unit arrays with a ring of dummy units, and res_xhigh_po segments in series with end dummies (described in `doc/primitives.rst`). A structure check (`veralo.checks.structure`) finds open guard rings or rings of the wrong tap, matched rows without end dummies, pairs and groups named by gate and drain net (a split load, a mirror) whose halves differ, leave their ratio or lost their common centroid, and MIM arrays and resistor rows without their dummies. The loop model (`veralo.loop`, described in `doc/loop_model.rst`) simulates the single-bit continuous-time loop, chooses the loop filter and derives the OTA figures and the first integrator's R1, C1 and DAC current into `design/loop.toml`. Everything that is not built yet is listed in `signoff/pending`.
+Two parts are built today. The layout primitives are via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with one to three licon columns on each source and drain, their straps and body tap, the closed p-tap guard ring, matched rows with row-end dummies and one to three licon columns per net (NMOS common-centroid pairs in one or more rows, PMOS pairs in one row, the OTA's split PMOS load, NMOS and PMOS cascode mirrors with their own mirror and cascode finger counts, and plain mirrors), cap_mim_m3_1 unit arrays with a ring of dummy units, and res_xhigh_po segments in series with end dummies (described in `doc/primitives.rst`). A structure check (`veralo.checks.structure`) finds open guard rings or rings of the wrong tap, matched rows without end dummies, pairs and groups named by gate and drain net (a split load, a mirror) whose halves differ, leave their ratio or lost their common centroid, and MIM arrays and resistor rows without their dummies. The loop model (`veralo.loop`, described in `doc/loop_model.rst`) simulates the single-bit continuous-time loop, chooses the loop filter and derives the OTA figures and the first integrator's R1, C1 and DAC current into `design/loop.toml`. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -11,10 +11,10 @@ Two parts are built today. The layout primitives are via stacks between li and m
 | `make` | Creates `.venv`, installs the package, builds every layout and netlist, and signs off the primitives (`signoff run signoff/primitives.toml`) |
 | `make test` | Runs pytest, the structure check, `signoff run` on every configuration in `signoff/` and the junction comparison, then prints `signoff/pending`. It fails when any of them fails. CI runs this command. |
 | `make check-structure` | Checks every built layout for closed guard rings, row-end dummies, pair and group centroids and dummy rings, one line per cell |
-| `make check-junctions` | Compares the source and drain junctions of each MOS test cell's schematic with the netlist that `signoff run signoff/primitives.toml` extracted |
+| `make check-junctions` | Compares the source and drain junctions of each transistor test cell's schematic with the netlist that `signoff run signoff/primitives.toml` extracted |
 | `make doc` | Reruns the loop model and rewrites `design/loop.toml`, `doc/loop_results.rst` and the plots in `doc/loop/` |
 | `make contact-study` | Signs off the MOS test cells with one to three licon columns on each source and drain, and rewrites the table in `doc/contact_study.rst` |
-| `python -m veralo.junctions` | Writes the drawn source and drain area and perimeter of each MOS test cell into its schematic (`--check` only reports drift) |
+| `python -m veralo.junctions` | Writes the drawn source and drain area and perimeter of each transistor test cell into its schematic, and fails when the schematic's devices differ from the drawn fingers (`--check` only reports drift) |
 
 `make views` rebuilds every layout (`build/gds/CELL.gds`) and every netlist (`build/netlist/CELL.spice`) from source and does nothing else. Every planted fault uses it as its build step.
 
