@@ -3,10 +3,10 @@ CI time
 
 CI must end within 60 minutes on a machine with two cores. The figures below
 come from ``bash .ci/run`` on a clean clone with an empty ``HOME``, run on
-2026-12-20 under ``taskset -c 0,1`` so that it had two of the machine's cores.
-The first two steps and the total are the times that ``.ci/run`` prints. The
-split of ``make test`` into its parts was timed apart, in the same work tree and
-on the same two cores, with ``/usr/bin/time``.
+2026-12-20 under ``taskset -c 0,1`` so that it had two of the machine's cores,
+after the matched rows of the OTA were added (18 test cells). The step times are
+those that ``.ci/run`` prints, and the pytest time is pytest's own. The parts of
+``make test`` after pytest were not timed apart in this run.
 
 .. list-table::
    :header-rows: 1
@@ -16,28 +16,24 @@ on the same two cores, with ``/usr/bin/time``.
      - Time
      - Budget
    * - Install system packages and check the tools
-     - 5 s
+     - 3 s
      - 3 min
    * - Create ``.venv`` and install the package from PyPI, building pydsm
-     - 90 s
+     - 95 s
      - (part of the install budget)
-   * - pytest (311 tests)
-     - 25 s
+   * - ``make test``
+     - 94 s
+     - 15 min
+   * - of which pytest (436 tests and 1 listed miss)
+     - 39 s
      - 5 min
-   * - Layouts and netlists (``make views``)
-     - 2 s
-     - 4 min
-   * - Structure check (``make check-structure``)
-     - 0.4 s
-     - (part of the layout budget)
-   * - ``signoff run signoff/primitives.toml``, with its four faults
-     - 35 s
-     - 6 min
-   * - Junction comparison (``make check-junctions``)
-     - 0.3 s
-     - (part of the signoff budget)
+   * - of which layouts and netlists, the structure check, ``signoff run
+       signoff/primitives.toml`` with its four faults, and the junction
+       comparison
+     - 55 s
+     - 10 min
    * - Total
-     - 157 s
+     - 192 s
      - 60 min
 
 ``make contact-study`` is not part of CI. It signs off six variants of the MOS

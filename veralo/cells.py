@@ -195,7 +195,7 @@ def nmirror_plain(layout):
     return lay.Drawn(top, devices=renamed(mirror.devices, {"rail": "vss", "g": "in"}))
 
 
-# The split load's fixed and CMFB units in each half; 2 of 10 is the CMFB fraction of 0.2 in the OTA.
+# units in each half of the split load, 2 of 10 being the OTA's CMFB fraction of 0.2
 LOAD_FIXED_UNITS = 8
 LOAD_CMFB_UNITS = 2
 LOAD_NAMES = {"da": "yp", "db": "yn", "gf": "vbp", "gc": "vcmfb", "rail": "vdd"}
