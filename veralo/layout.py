@@ -890,6 +890,13 @@ def common_centroid_pair(layout, width, length, pattern="ABBA", fingers=2, dummi
     return Drawn(cell, terminals, [finger for row in drawn for finger in row.devices])
 
 
+def rail_dummies(gates, columns, dummies):
+    """A row's gates and columns from its units', which start after a rail column, with rail dummies at both ends."""
+    if dummies:
+        return ["rail"] + gates + ["rail"], ["rail", "rail"] + columns + ["rail"]
+    return gates, ["rail"] + columns
+
+
 MAX_CMFB_FRACTION = Fraction(1, 5)
 
 
@@ -941,19 +948,14 @@ def split_load(layout, width, length, pattern, fingers=2, kind="p", dummies=True
     check_width("width", width, kit_tech)
     check_length("length", length)
 
-    gates, columns = [], ["rail"]
-    if dummies:
-        gates.append("rail")
-        columns.append("rail")
+    gates, columns = [], []
     for unit in pattern:
         gate = "gf" if unit.isupper() else "gc"
         drain = "da" if unit in "Aa" else "db"
         for f in range(fingers):
             gates.append(gate)
             columns.append(drain if f % 2 == 0 else "rail")
-    if dummies:
-        gates.append("rail")
-        columns.append("rail")
+    gates, columns = rail_dummies(gates, columns, dummies)
 
     check_net_columns(licon_columns, columns)
 
@@ -1061,17 +1063,12 @@ def current_mirror(layout, kind, width, length, units=1, ratio=1, fingers=2, dum
     check_width("width", width, kit_tech)
     check_length("length", length)
 
-    gates, columns = [], ["rail"]
-    if dummies:
-        gates.append("rail")
-        columns.append("rail")
+    gates, columns = [], []
     for unit in mirror_pattern(units, units * ratio):
         drain = "in" if unit == "R" else "out"
         gates += ["g"] * fingers
         columns += [drain if k % 2 else "rail" for k in range(1, fingers + 1)]
-    if dummies:
-        gates.append("rail")
-        columns.append("rail")
+    gates, columns = rail_dummies(gates, columns, dummies)
     tracks = (["rail"] if dummies else []) + ["g"]
 
     check_net_columns(licon_columns, columns)
