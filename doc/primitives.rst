@@ -326,8 +326,9 @@ netlist. It fails when the schematic and the layout hold different devices (a
 finger count that differs, or a device on either side only), so the two device
 lists, dummies included, are compared on every run. ``--check`` reports a
 schematic that has drifted from the layout. ``tests/test_contacts.py`` compares
-the MOS figures with ``veralo.layout.mos_junctions`` and, for ``nmos_f4`` with
-one column, with a count by hand (0.85 and 0.56 um2, 7.70 and 5.12 um).
+the MOS figures (``veralo.layout.mos_junctions``, summed from the same finger
+records) with the drawn diffusion and, for ``nmos_f4`` with one column, with a
+count by hand (0.85 and 0.56 um2, 7.70 and 5.12 um).
 ``tests/test_rows.py`` compares the row figures with the drawn diffusion and
 with two rows counted by hand.
 

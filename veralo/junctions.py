@@ -34,8 +34,9 @@ def drawn_devices(cell):
 
 
 def junction_cells():
-    """Test cells that hold transistors, in the order of veralo.cells.CELLS."""
-    return [cell for cell in cells.CELLS if drawn_devices(cell)]
+    """The drawn fingers of each test cell that holds transistors, in the order of veralo.cells.CELLS."""
+    found = {cell: drawn_devices(cell) for cell in cells.CELLS}
+    return {cell: devices for cell, devices in found.items() if devices}
 
 
 def read_instances(text, cell):
@@ -50,8 +51,8 @@ def read_instances(text, cell):
             if float(fields.get("nf", 1)) != 1:
                 raise JunctionError(f"{cell}: {tokens[0]} has nf={fields['nf']}; draw one finger per instance "
                                     f"and count fingers with mult")
-            instances.append({"name": tokens[0][1:], "kind": tokens[5][len("sky130_fd_pr__")], "d": tokens[1], "g": tokens[2],
-                              "s": tokens[3], "W": float(fields["W"]), "L": float(fields["L"]),
+            instances.append({"name": tokens[0][1:], "kind": tokens[5][len("sky130_fd_pr__")], "d": tokens[1],
+                              "g": tokens[2], "s": tokens[3], "W": float(fields["W"]), "L": float(fields["L"]),
                               "m": int(fields.get("m", 1))})
         except KeyError as error:
             raise JunctionError(f"{cell}: {tokens[0]} has no {error.args[0]}") from None
@@ -140,14 +141,14 @@ def rewrite(text, cell, figures):
     return text.rstrip("\n") + "\n" + note + "\n"
 
 
-def schematic_figures(path, cell):
+def schematic_figures(path, cell, devices):
     """Netlist one schematic and return its instances' junction figures from the drawn fingers."""
     with tempfile.TemporaryDirectory(prefix="junctions-") as folder:
         try:
             text = netlist.netlist(path, folder).read_text()
         except netlist.NetlistError as error:
             raise JunctionError(f"{cell}: {error}") from None
-    return values(cell, read_instances(text, cell), drawn_devices(cell))
+    return values(cell, read_instances(text, cell), devices)
 
 
 def read_devices(path, extracted):
@@ -276,14 +277,14 @@ def main(argv=None):
         return check_extracted(args.netlists, args.extracted)
 
     stale = []
-    for cell in junction_cells():
+    for cell, devices in junction_cells().items():
         path = Path(args.schematics) / f"{cell}.sch"
         if not path.is_file():
             print(f"junctions FAILED: {path} is missing", file=sys.stderr)
             return 1
         text = path.read_text()
         try:
-            figures = schematic_figures(path, cell)
+            figures = schematic_figures(path, cell, devices)
             new = rewrite(text, cell, figures)
         except JunctionError as error:
             print(f"junctions FAILED: {error}", file=sys.stderr)

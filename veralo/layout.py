@@ -392,14 +392,11 @@ def mos_junctions(width, length, fingers, licon_columns=1, drain_columns=None, k
     w, l = nm(width), nm(length)
     _, _, gates, diff_length = finger_plan(lambda name: nm(kit_tech.rule(name)), l, fingers, licon_columns,
                                            drain_columns)
-    edges = [0] + [edge for g in gates for edge in (g, g + l)] + [diff_length]
-    sums = {"as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
-    for index in range(fingers + 1):
-        span = edges[2 * index + 1] - edges[2 * index]
-        side = "d" if index % 2 else "s"
-        sums[f"a{side}"] += span * w / 1e6
-        sums[f"p{side}"] += 2 * (span + w) / 1e3
-    return {key: round(value, 6) for key, value in sums.items()}
+    nets = ["d" if i % 2 else "s" for i in range(fingers + 1)]
+    totals = junction_totals(plan_fingers("n", w, [l] * fingers, ["g"] * fingers, nets, gates, diff_length))
+    drain = totals.get("d", {"area": 0.0, "perimeter": 0.0})
+    return {"as": totals["s"]["area"], "ad": drain["area"], "ps": totals["s"]["perimeter"],
+            "pd": drain["perimeter"]}
 
 
 def mos(layout, kind, width, length, fingers, tap=True, licon_columns=1, drain_columns=None, name=None,
