@@ -6,7 +6,7 @@ RUN := PYTHONPATH=$(CURDIR) OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv views layouts netlists signoff test pytest signoff-all pending doc clean check-structure \
+.PHONY: all venv views layouts netlists models signoff test pytest signoff-all pending doc clean check-structure \
 	contact-study check-junctions
 
 all: venv views signoff
@@ -41,6 +41,10 @@ test: venv views
 	echo "== check-junctions"; $(MAKE) --no-print-directory check-junctions || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Write res_xhigh_po with the card's temperature coefficient restored, for the project's own benches
+models:
+	$(RUN) -m veralo.restc --out build/models
 
 # Rerun the loop model and rewrite design/loop.toml, doc/loop_results.rst and doc/loop/*.png
 doc: venv

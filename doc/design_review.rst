@@ -13,7 +13,7 @@ now carries.
 The layout primitives (via stack, multi-finger LVT MOS, closed p-tap guard ring,
 NMOS and PMOS common-centroid pairs, split load, cascode and plain mirrors, MIM
 unit array and res_xhigh_po segments),
-the structure check and the loop model are built. The OTA, the integrator and the LDO do not
+the structure check, the loop model and its integrator chain are built. The OTA, the integrator and the LDO do not
 exist yet, so most of the tests named here are not built. Each such row says so
 and, where one exists, names its entry in ``signoff/pending``.
 
@@ -221,8 +221,12 @@ the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
      - ``R2 <= Ts/(5 k2 Cin)``. The loop model's leakage study runs with the
        gain that results, and the choice between an output buffer and a rescaled
        chain is made before sizing starts.
-     - Not built yet. Listed in ``signoff/pending`` as
-       ``veralo:review:r2_bound``.
+     - Settled by the integrator chain of the loop model. The loop's first
+       coefficient is k1 = 0.057, not 1, so A of 100 gives 0.26 degrees at
+       2.5 MHz. R2 takes A of 100 at its lowest corner (48.9 kohm) and the
+       second stage is scaled down until C2 is five input capacitances
+       (``test_chain.py``, ``make doc`` of 2026-12-20). The noise that this
+       R2 costs is listed as ``veralo:review:r2_noise``.
      - Hand calculation, repeated by ``benches/review/leaky_integrator.sp``
        (a unit current into Ts farads beside A ohms), which printed 38.5,
        25.1, 14.0 and 5.0 degrees and -2.13, -0.86, -0.26 and -0.03 dB for A
@@ -248,8 +252,10 @@ the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
      - The DAC current comes from a fixed voltage across a res_xhigh_po
        resistor matched to R. The dac bench takes its ideal charge from VFS
        and the actual R at each corner.
-     - Not built yet. Listed in ``signoff/pending`` as
-       ``veralo:review:dac_tracks_r``.
+     - The reference is set in the loop model: V_REF of 0.5 V across
+       R_DAC of 24 unit segments beside R1, mirrored 1:4, so I R1 is 1.0 V at
+       every corner (``make doc`` of 2026-12-20). The dac bench is not built
+       yet and stays listed as ``veralo:review:dac_tracks_r``.
      - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19, with
        one sky130_fd_pr__res_xhigh_po_0p69 of L 20 um against tt at 27 °C
        (63.09 kohm). R/Rnominal is 1.150 at ss and -40 °C with res high and
@@ -270,7 +276,9 @@ the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
        temperature has moved by more than a stated drift. The transfer bench
        sets its code by that rule and also runs with a code held over that
        drift.
-     - Not built yet. Listed in ``signoff/pending`` as
+     - The drift is stated: 11.2 K with a 5-bit code (``make doc`` of
+       2026-12-20, second calculation in ``test_chain.py``). The transfer
+       bench is not built yet and stays listed as
        ``veralo:review:trim_drift``.
      - benches/review/rc_spread.sp, run with ngspice 45 on 2026-12-19,
        gives at tt R/Rnominal of 1.000 at -40 °C and 0.9995 at 125 °C. A code
@@ -280,6 +288,123 @@ the short run ``benches/review/rc_spread.sp``, both on ngspice 45 on
        held code leaves RC at 0.666 (0.648 at ss, 0.685 at ff). A code set at
        27 °C already reaches 1.18 and 0.78 at the temperature limits.
      - held, by hand calculation
+
+Findings on the first integrator change
+---------------------------------------
+
+The review of the first integrator change found four faults in the plan for
+the integrator's R, C, trim and noise. Each is now met in the loop model's
+integrator chain (``veralo.chain``), whose figures come from the ``make doc``
+run of 2026-12-20. The integrator's own benches, which must cover the same
+cases on the drawn circuit, are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The R2 rule sizes only the DC gain. The OTA must deliver the input
+       current as gm1 times the virtual-ground voltage, so the gain falls by
+       1/(1 + 1/(gm1 R1)), by -1.57 dB at ss and 125 °C with R1 of 2 kohm,
+       and a replica RC cannot see it.
+     - high
+     - C1 is sized with the nominal 1/(gm1 R1) + 1/A included, the code comes
+       from a replica integrator with the same OTA, and R1, VFS and gm1 are
+       chosen together. The node model also shows the phase lag of the
+       feed-forward zero at gm1/(2 pi C1), which sets R1 at six unit segments
+       (11.29 kohm) for the ±5 degree row.
+     - ``test_chain.py``: the node model against ngspice at 2.5 MHz, the
+       calibrated gain error (+0.15 dB worst) and phase error (-4.42 degrees
+       worst) at nine corners in ``design/loop.toml``.
+   * - I2
+     - The rule of 100 applied to every stage shrinks C4 to 0.45 fF, below one
+       MIM unit, and small units move more at the cap corners than large ones.
+     - high
+     - The rule of 100 holds for the first integrator only. Every C comes from
+       one 5.25 um unit of 58.3 fF with a trim step of at least one unit, the
+       second stage is scaled down until C2 is five input capacitances, and the
+       third and fourth stages take gm1 R of 40 or more.
+     - The chain table of the loop model (every stage drawable) and
+       ``test_chain.py`` (a C, a trim step and an R just under their floors).
+   * - I3
+     - The drift came from the SNR window alone, but the held code is judged by
+       the ±0.5 dB row, and the bottom half step is not one number.
+     - medium
+     - The drift is the smaller of the SNR window and 5.9 % less the
+       systematic in-circuit drift, with the bottom half step taken off, over
+       the resistor's steepest coefficient. With a 5-bit code it is 11.2 K.
+     - ``test_chain.py`` (hand calculation), and the held-code node model run
+       (+0.37 dB worst). The transfer bench is listed as
+       ``veralo:review:trim_drift``.
+   * - I4
+     - The noise budget that set R1 left out the DAC cell.
+     - medium
+     - The budget holds R1, the first OTA, the DAC cell and its filtered
+       reference, the resonator resistor, R2, the second DAC cell, the second
+       OTA, R3 and R4. The DAC sources are degenerated.
+     - The noise budget of the loop model, its DAC source figure against a
+       separate ngspice noise run in ``test_chain.py``. The integrator noise
+       run is not built yet.
+
+Findings of the integrator chain
+--------------------------------
+
+Designing the chain turned up four more cases. None has a fix in the plan yet
+except where the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A single-stage OTA feeds C1 forward with a zero at gm1/(2 pi C1). With
+       R1 C1 fixed at 141 ns by the loop, R1 of three segments (5.6 kohm, the
+       most that the first stage's noise allowance takes) gives -8.5 degrees
+       at 2.5 MHz at ff and 125 °C against the ±5 degree row.
+     - high
+     - R1 of six segments (11.29 kohm), which gives -4.42 degrees and puts the
+       first stage over its noise allowance (4.5e-9 against 2.5e-9 V²). The
+       OTA sizing must keep gm1 at 3.3 mS or more at 125 °C.
+     - R1 study in the loop model's results (``make doc`` of 2026-12-20).
+   * - C2
+     - With R2 of 48.9 kohm from the rule of 100, R2 and the second DAC cell
+       give two thirds of the thermal noise, because the first integrator's
+       gain is only 0.45 at 2.5 MHz. The peak with thermal noise falls to
+       about 62.3 dB against 68.0 dB.
+     - high
+     - None yet. The rule was set for k1 = 1, and at the loop's k1 of 0.057 a
+       gain of 20 keeps the leakage phase at 1.3 degrees and lifts the peak by
+       2.8 dB. The plan must be reviewed before the integrator is drawn.
+     - R2 study in the loop model's results. Listed as
+       ``veralo:review:r2_noise``.
+   * - C3
+     - ngspice 45 gives the body of res_xhigh_po no thermal noise. Two
+       63.1 kohm segments as a divider read 1.2 nV/rtHz against 22.8 nV/rtHz
+       by hand, so an integrator noise run would lose R1 and R2.
+     - high
+     - None in the kit. The loop model's noise runs use plain resistors, and
+       the integrator noise run must add the resistors' noise itself.
+     - ``test_kit_body_is_noiseless`` in ``tests/test_restc.py``. Listed as
+       ``veralo:review:res_noise``.
+   * - C4
+     - The kit's nfet_01v8_lvt reads about three times the long-channel
+       4kT (2/3) 2I/Vov at 0.43 V of overdrive, so a hand budget of the DAC's
+       NMOS source is low by that much.
+     - medium
+     - The budget takes the DAC sources from ngspice noise runs of kit
+       transistors, and degenerates them (0.12 V of overdrive).
+     - DAC source table in the loop model's results, and its figure against
+       a separate noise run in ``test_chain.py``.
 
 Findings on the OTA layout change
 ---------------------------------
@@ -358,9 +483,13 @@ capacitance.
 
 Note that a bench which must show R moving with temperature, such as the
 integrator sign-off or the held-code test of S3, has to restore the body
-coefficient itself. Until it does, its results at -40 and 125 °C show the
-process corners only. No fix for this is in the plan yet. It is listed in ``signoff/pending`` as
-``veralo:review:res_tc``.
+coefficient itself. ``python -m veralo.restc`` now writes a corrected device
+under its own name for the project's benches (``tests/test_restc.py`` matches
+the card to 0.5 % at -40, 27 and 125 °C). signoff's runs cannot take it,
+because their netlists call the kit's own name, so their results at -40 and
+125 °C still show the process corners only. It stays listed in
+``signoff/pending`` as ``veralo:review:res_tc``, and the loop model section on
+the resistor's coefficient says why.
 
 You can rerun the short simulation from the project root with
 ``sed "s|\$PDK_ROOT|$PDK_ROOT|g" benches/review/rc_spread.sp | ngspice -b``. It

@@ -11,8 +11,9 @@ the DAC pulses are constant, and the comparator samples its input just before
 each clock edge. The input tone is carried as two extra states of a harmonic
 oscillator, so the input is exact too. Nothing in the model is random.
 
-Every figure on this page comes from one run of ``make doc`` on 2026-12-19 with
-8 workers, which took about 70 s. Its tables are written to
+Every figure on this page comes from one run of ``make doc`` on 2026-12-20 with
+8 workers, which took about 5 minutes, unless it names a separate run. The loop
+figures are the same as those of the run of 2026-12-19. Its tables are written to
 ``doc/loop_results.rst`` (included at the end of this page), its plots to
 ``doc/loop/`` and its design values to ``design/loop.toml``. All three are
 generated files, so you rerun ``make doc`` rather than edit them.
@@ -126,14 +127,6 @@ differential, so an input of 1 in the model is 0.5 V. The unity-gain frequency
 of each integrator, taken from its signal input, is 0.0090, 0.0264, 0.0460 and
 0.0520 times Fs.
 
-The first integrator's R1 comes from a thermal noise budget at 125 °C. The
-in-band thermal noise may reach the quantisation noise at the peak less 6 dB,
-and R1 (8kTR1 for the two resistors of the differential input) takes a third of
-that. The rest is left to the OTA, the DAC cell, R2 and the second stage, which
-the integrator chain issue budgets in full. The OTA's 8 nV/rtHz over 2.5 MHz
-(1.6e-10 V²) fits inside its third (8.3e-10 V²), because its noise gain to the
-input is close to one in band.
-
 .. list-table::
    :header-rows: 1
 
@@ -146,15 +139,6 @@ input is close to one in band.
    * - OTA GBW
      - 375 MHz
      - equation (8), 3 Fs
-   * - R1
-     - 7.55 kohm per side
-     - noise budget above
-   * - C1
-     - 18.65 pF per side
-     - Ts/(b R1) with b = 0.0568
-   * - DAC full-scale current
-     - 66.2 uA steered
-     - (a1/b) VFS/(2 R1)
 
 Equation (6) of the paper, 1/Av <= q/2 with q = VFS/2^N, mixes a ratio with a
 voltage, so the model states how it reads it. The paper's full scale of 13 dBm
@@ -163,10 +147,9 @@ with N = 11, that gives 63.2 dB, close to the paper's own statement that the
 gain must exceed 60 dB. With Veralo's VFS of 1.0 V the same rule gives 72.2 dB,
 which equals the reading with the full scale normalised to 1. The leakage study
 below shows that the loop itself loses 1 dB of peak SNR only at an OTA gain of
-31.7 dB, so the specification's 60 dB leaves ample room in the loop. Note that
-C1 is large (R1 C1 = 141 ns), because the first integrator of a CIFB chain at
-OSR 25 has a low coefficient. The integrator chain issue revisits VFS, R1 and
-gm1 together.
+31.7 dB, so the specification's 60 dB leaves ample room in the loop. The first
+integrator's R and C, and every other stage of the chain, are set in the
+integrator chain section below.
 
 Studies
 -------
@@ -213,14 +196,250 @@ measure, so the paper's rule of 3 Fs stays the OTA's target.
 
 .. image:: loop/study_gbw.png
 
+Integrator chain
+----------------
+
+``veralo.chain`` turns the scaled chain into four active-RC integrators that
+can be drawn, each around the single-stage OTA. ``make doc`` designs it, writes
+its figures to the ``[integrator]``, ``[stages]``, ``[kit]``, ``[noise]`` and
+``[loop_errors]`` sections of ``design/loop.toml`` and its tables to the
+integrator chain part of ``doc/loop_results.rst``. Every figure in this section
+comes from that ``make doc`` run unless it names another run.
+
+Kit figures
+~~~~~~~~~~~
+
+The resistors are res_xhigh_po unit segments of 0.69 by 0.6 um, 1881.6 ohm at
+tt and 27 °C, the segment of the ``res_xhigh_chain`` primitive. Their value at
+each corner comes from the model card (sheet 1700, 2000 and 2300 ohm, heads,
+and the body's tc1 = -1.47e-3 - 5e-7 Rs and tc2 = 2.7e-6 about 25 °C), which
+``read_cards`` reads from the kit. The capacitors are square cap_mim_m3_1
+units, C = Ca (w + dw)², with Ca and dw of the tied cap corner. The three
+process corners carry their resistor and capacitor corners (ss high, ff low),
+so R runs from 0.679 (ff, 125 °C) to 1.366 (ss, -40 °C) of nominal.
+
+gm1 and the virtual-ground capacitance come from ngspice operating points of
+the OTA's input device as the feasibility run sized it (nfet_01v8_lvt,
+200/0.35 um in 20 fingers, 200 uA, VDS 0.15 V, VSB 0.2 V) at the nine corners.
+gm1 is 3.31 mS at ss and 125 °C and 4.88 mS at ff and -40 °C, and Cgg is 323
+to 334 fF. The OTA sizing replaces these with the real amplifier, and this
+section assumes gm1 of 3.3 mS or more at 125 °C.
+
+Integrator with a single-stage OTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each integrator is modelled node by node: the input resistors into the virtual
+ground, C from the virtual ground to the output, the OTA as gm1 into its own
+Rout and output capacitance, the virtual-ground capacitance, and the next
+stage's resistors as loads into virtual grounds. Rout is taken at the
+specification's 60 dB floor (Rout = 1000/gm1), so every in-circuit gain here is
+a lower bound. At low frequency the OTA divides every input by
+1 + 1/(gm1 R) + 1/A, with A = gm1 (loads || Rout), and leaks with a pole at
+the input conductance over A C. Each C is sized with the nominal value of that
+divisor included, so the chain's coefficients hold at tt and 27 °C.
+
+The model also shows what a single-stage OTA does to the phase. The OTA can
+deliver the input current only through gm1, so C feeds the input forward with a
+zero at gm1/(2 pi C) in the right half plane. Its phase lag at 2.5 MHz is close
+to atan(2 pi 2.5 MHz R1 C1/(gm1 R1)), and because R1 C1 is fixed at
+Ts/b = 141 ns by the loop, the lag depends on gm1 R1 alone. The ±5 degree
+phase row of the integrator then needs gm1 R1 of about 25 or more at its lowest
+corner (ff, 125 °C). This sets R1 (below), not the noise budget.
+
+``tests/test_chain.py`` compares the node model with an ngspice run of the same
+circuit (a voltage-controlled current source, R and C) at 2.5 MHz.
+
+R1, VFS and gm1
+~~~~~~~~~~~~~~~
+
+VFS stays at 1.0 Vpp differential. A sine of that size is 3.98 dBm into 50 ohm,
+9.0 dB below the paper's full scale of 13 dBm, which its 2.83 Vpp could only
+reach from a supply well above 1.4 V. At 1.26 V with the input common mode at
+0.78 V, an input driver that keeps 0.2 V from each rail can swing each side by
+0.28 V, which is 1.12 Vpp differential, so 1.0 Vpp is near the most that the
+front end can take.
+
+R1 takes the fewest unit segments for which the first integrator's phase error
+at 2.5 MHz stays within 4.5 degrees (the row's 5 degrees less 0.5 degrees for
+the OTA's own poles and extraction) at every corner, with the code that its
+replica finds there. That is six segments, 11.29 kohm per side, with -4.42
+degrees at ff and 125 °C. Five segments give -5.30 degrees. With gm1 of 3.2 mS
+at 125 °C instead of the input device's 3.34 mS, six segments give about -4.6
+degrees, so the OTA sizing must keep gm1 at 3.3 mS or more there. C1 is then
+12.06 pF per side, and the steered DAC current VFS/(2 R1) is 44.3 uA at tt and
+27 °C.
+
+After calibration with a replica integrator, the gain at 2.5 MHz lies within
++0.15 dB of the ideal k1/(s Ts) at every corner, because the replica sees
+1/(gm1 R1) and R C together. 1/(gm1 R1) itself runs from 1.4 % (ss, -40 °C)
+to 3.9 % (ff, 125 °C), and 5.2 % with the resonator resistor beside R1.
+
+The noise budget
+~~~~~~~~~~~~~~~~
+
+The budget refers every source to the differential input over the 2.5 MHz
+band at 125 °C, with R at nominal. Currents into the first virtual ground count
+times R1. The first OTA's noise reaches the input through 1 + R1/Rg1 + s R1 C1,
+whose square averages 3.4 over the band, because R1 C1 is 141 ns (the loop
+model's first report took it as one). Sources at the second virtual ground
+reach the input through the first integrator's gain 1/(w R1 C1), which is only
+0.45 at the band edge, so R2 and the second DAC count as much as R1 and the
+first DAC.
+
+The OTAs count at the specification's 8 nV/rtHz. The booster study's
+5.58 nV/rtHz at ss and 125 °C is shown beside it. The DAC sources come from
+ngspice noise runs of kit transistors at ss, 125 °C and their share of 1.26 V:
+0.48 V for the steered NMOS source and 0.28 V for each PMOS half source, 0.05 V
+of each kept as margin. Degenerated, each source runs at 0.12 V of overdrive
+with the rest across its resistor. The runs use a plain resistor, because
+ngspice 45 gives the body of res_xhigh_po no thermal noise (see below). The
+in-band figures include flicker noise from 10 kHz up. Note that the kit's
+nfet_01v8_lvt reads about three times the long-channel 4kT (2/3) 2I/Vov at
+0.43 V of overdrive, so the undegenerated NMOS source is four times noisier
+than a hand estimate would say.
+
+The DAC reference forces V_REF across R_DAC and mirrors the current into the
+DAC 1:4, and its gate is filtered at 10 kHz. Its noise multiplies the DAC
+bits, so the budget counts the whole filtered noise power times the mean
+square input at the peak, with a reference amplifier of 20 nV/rtHz.
+
+The total thermal noise is 2.7e-8 V² against 9.9e-9 V² of quantisation noise
+at the peak, so the modulator would peak near 62.3 dB instead of 68.0 dB. Two
+thirds of it come from R2 and the second DAC cell, which the R2 rule below
+makes 48.9 kohm. The first stage alone (R1, first OTA, first DAC, reference and
+resonator resistor) gives 4.5e-9 V², over the loop model's allowance of the
+quantisation noise less 6 dB (2.5e-9 V²), because the phase row needs R1 of
+six segments where the noise would take three. Degenerating the DAC sources
+gains 2.6 dB of SNR over plain sources (59.7 dB).
+
+The chain
+~~~~~~~~~
+
+R2 takes the fewest unit segments for which the first integrator's in-circuit
+gain gm1 (R2 || Rout) is 100 or more at every corner, with R2 at its own value
+there (0.68 of nominal at ff and 125 °C). That is 26 segments, 48.9 kohm, with
+the lowest gain of 100.4 at ff and 125 °C. Note that A of 100 was set for
+k1 = 1. The loop's k1 is 0.057, so its phase error at 2.5 MHz is
+atan(k1 Fs/(2 pi 2.5 MHz A)), 0.26 degrees at A = 100 and 1.3 degrees at
+A = 20, and the R2 study shows that A of 20 (R2 of 9.4 kohm) would lift the
+peak with thermal noise by 2.8 dB. The rule stands as the plan gives it until the plan is
+reviewed again.
+
+Every C is built from one square MIM unit. Its side is the smallest on the
+5 nm grid for which one LSB per unit gives C2 of at least five OTA input
+capacitances, grown on the grid until C1 is as near a whole number of LSBs as
+the grid allows (0.03 % off here), and every R is sized for the C that the code
+gives at nominal. That is a 5.25 um unit of 58.3 fF. A stage whose C would be
+smaller is scaled down (the second stage by 0.55 of its state), and the third
+and fourth stages take the least R for which gm1 R is 40 or more at every
+corner. The study of that bound shows the loop losing 1.9 dB at ff and 125 °C
+with gm1 R of 20 (in-circuit gains of 16 and 20 on the second and third
+stages), and nothing with 40, which costs 0.3 dB of thermal noise. Every stage can be drawn. The chain table gives
+each stage's coefficient, R, C in units, trim step in units, 1/(gm1 R),
+lowest in-circuit gain and DAC current.
+
+Trim and drift
+~~~~~~~~~~~~~~
+
+One binary code sets every C as LSB (19 + code) units, with 5 bits. That spans
+0.644 to 1.694 of nominal C in steps of 0.0339, so the half step at the bottom
+code is 2.63 %. The loop model's SNR study alone needs 4 bits, but then only
+1.3 K of drift is left between calibrations. The step is the coarsest that
+leaves at least 10 K.
+
+The drift is the smaller of the SNR window (6.2 % of RC) and the 5.9 % that
+the ±0.5 dB gain row allows less the systematic terms, with the bottom half step
+taken off, divided by the resistor's steepest coefficient (2.72e-3 per kelvin,
+at -40 °C with res high). The systematic term is the drift of 1 + 1/(gm1 R1)
++ 1/A over the same span, 0.24 %. The code must therefore be renewed whenever
+the die has moved by 11.2 K since the last calibration. A second calculation
+holds each replica's code at every corner and moves the temperature by the
+drift in the node model. Its worst gain error is +0.37 dB, within the row.
+
+A code change must switch the new capacitors in before it switches the old
+ones out (make before break), because the other order briefly multiplies the
+integrator states by up to 1.8.
+
+The DAC current
+~~~~~~~~~~~~~~~
+
+The DAC current is V_REF across R_DAC, mirrored 1:4. R_DAC is four times R1,
+24 of the same unit segments placed beside them, and V_REF is VFS/2 = 0.5 V, a
+pin driven by the bench. The full scale I R1 is then 1.0 V at every corner,
+and the steered current runs from 33.1 uA (ss, -40 °C) to 64.8 uA (ff, 125 °C).
+The table in the results gives it per corner.
+
+The loop with its in-circuit errors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop is run once more with every integrator as its two nodes at each of the
+nine corners, with R, C, gm1, Rout, the OTA's own 0.25 pF, the virtual-ground
+capacitance, the replica's code and DAC currents that follow R. With an ideal
+OTA the node model matches the chain's pulse response to 1e-5. The peak SNR
+runs from 67.9 to 69.3 dB over the nine corners against 68.0 dB for the ideal
+chain. No corner lies more than 0.1 dB below it, and the spread above it is the
+scatter of a single sweep, so the in-circuit errors of the drawn chain cost
+nothing measurable. These runs carry no thermal noise. The budget above gives that.
+
+Resistor temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice 45 drops the body tc1 and tc2 of res_xhigh_po, because the kit writes
+the body as a voltage-dependent resistor. The figures above apply the card's
+coefficients in Python. For your own benches, ``python -m veralo.restc --out
+build/models`` writes ``veralo_res_xhigh_po_tc`` and its width variants (such
+as ``veralo_res_xhigh_po_0p69_tc``) from the kit's own text at build time, with
+the card's coefficients on the body instance, re-expanded about ngspice's tnom
+of 27 °C. ``test_corrected_against_hand`` in ``tests/test_restc.py`` gave, for
+one 0.69 by 20 um segment at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - corrected device (ohm)
+     - hand, from the card (ohm)
+     - kit device (ohm)
+   * - -40 °C
+     - 73 900.9
+     - 73 900.9
+     - 63 083.9
+   * - 27 °C
+     - 62 778.6
+     - 62 778.6
+     - 63 088.7
+   * - 125 °C
+     - 49 218.0
+     - 49 218.0
+     - 63 057.0
+
+signoff's runs cannot take this correction. Their netlists call the kit's own
+``sky130_fd_pr__res_xhigh_po``, a second subcircuit of that name is refused by
+ngspice 45 ("redefinition of .subckt ..., ignored") and breaks the parse
+whichever file comes first, and the kit's sheet parameter carries a GAUSS term,
+which a later ``.param`` does not override and ``alterparam`` reports as not
+found. A temperature passed through a subcircuit parameter does not parse. So
+``[spice] include`` cannot restore the coefficient, and
+``veralo:review:res_tc`` stays in ``signoff/pending``.
+
+ngspice 45 gives the body no thermal noise either. Two 0.69 by 20 um segments
+(63.1 kohm each) as a divider read 1.2 nV/rtHz at their middle, where 4kT of
+31.5 kohm is 22.8 nV/rtHz, and ``test_kit_body_is_noiseless`` in
+``tests/test_restc.py`` keeps that in view. A noise run of the integrator must
+add the resistors' noise itself. This is listed in
+``signoff/pending`` as ``veralo:review:res_noise``.
+
 What the model leaves out
 -------------------------
 
 The runs carry no thermal noise, clock jitter, comparator offset or hysteresis,
 DAC mismatch or DAC pulse asymmetry, and the direct path k0 is an ideal sum at
-the comparator input. The OTA appears only as a linear gain and a single pole,
-so slewing and distortion are not modelled. The SNR figures are therefore
-quantisation-limited, and the thermal noise enters only through the R1 budget.
+the comparator input. The OTA appears as a linear gain and a single pole in the
+studies and as a linear transconductor in the node model, so slewing and
+distortion are not modelled. The SNR figures are therefore
+quantisation-limited, and the thermal noise enters only through the budget of
+the integrator chain. The booster's settling doublet, the DAC's switching and
+the replica integrator itself are left to the integrator's benches.
 
 Checks
 ------
@@ -231,9 +450,17 @@ response against the hand integral of the paper's filter, the sampled CT pulse
 response against the DT loop filter at one edge and against an independent
 ``scipy.signal.lsim`` run, the NTF of the CT chain against the target, the
 |NTF|² noise prediction and the toolbox's DT loop as above, the leak pole of a
-single integrator against b/(A + 1), and the derived R1, C1, DAC current and
-gain bound against hand calculations, and the comparator gain of a short run
-against E[v y]/E[y²] by hand.
+single integrator against b/(A + 1), the gain bound and the full scale in dBm
+against hand calculations, and the comparator gain of a short run against
+E[v y]/E[y²] by hand.
+
+``tests/test_chain.py`` checks the integrator chain. It compares the node model
+with an ngspice run of the same circuit at 2.5 MHz, the stored DAC source noise
+with a separate ngspice noise run of one kit transistor, the node loop with an
+ideal OTA against the chain's pulse response, and the noise rows, the in-circuit
+divisor and the drift with hand calculations. It recomputes the chain from the
+figures in ``design/loop.toml`` and compares it with the file.
+``tests/test_restc.py`` checks the corrected resistor against the card.
 
 The picks of the peak SNR, the stable limit, the worst study outcome, the SNR
 threshold, the state scaling, the closest reading, the reading of best SNR and
@@ -254,13 +481,18 @@ value, are tested for these refusals:
 * ``simulate``: a negative or non-finite amplitude; ``comparator_gain``: an
   empty run, an all-zero input and unequal lengths;
 * the growth and noise-floor limits, the SNR window, the trim range and bits,
-  the swing limit, and a missing or garbled entry of design/loop.toml.
+  the swing limit, and a missing or garbled entry of design/loop.toml;
+* the chain: an in-circuit gain just under 100, a C just under five input
+  capacitances, a trim step just under one unit, an R just under one segment,
+  a time constant just outside the trim, a NaN or negative value, and a kit
+  card that is missing or garbled.
 
 A test also recomputes design/loop.toml's chain figures from the file and
 compares them with it.
 
 You can rerun the whole model with ``make doc``, which installs matplotlib into
 the project's virtual environment the first time. It uses every core
-(``--jobs`` sets the number of workers) and takes a few minutes on two cores.
+(``--jobs`` sets the number of workers). The run of 2026-12-20 took 5 minutes
+on eight cores, 33 minutes of CPU time in all.
 
 .. include:: loop_results.rst

@@ -444,11 +444,11 @@ transistor test cells equal on every net.
      - 253.24
      - imbalance 0.00017 (ss), CMFB share 0.1998 (ss)
    * - ``res_xhigh_chain``
-     - 4 res_xhigh_po segments of 0.69 x 0.6 um in series (7.56 kohm at tt,
+     - 6 res_xhigh_po segments of 0.69 x 0.6 um in series (11.29 kohm at tt,
        R1 of the first integrator) with a dummy at each end, inside a p-tap
        guard ring
-     - 64.49
-     - ratio 1.0175 (ff)
+     - 81.32
+     - ratio 1.0165 (ff)
    * - ``mim_4x4``
      - 4 x 4 cap_mim_m3_1 units of 10 x 10 um (3.35 pF at tt) in a ring of
        20 dummy units
@@ -458,7 +458,9 @@ transistor test cells equal on every net.
 The areas and figures come from ``signoff run signoff/primitives.toml``
 (signoff 1.6c, 2026-12-20), with the extracted netlists carrying wiring
 resistance and capacitance (``parasitics = "rc"``). The figures of the cells
-that were there before are unchanged from the run of 2026-12-19.
+that were there before are unchanged from the run of 2026-12-19, except
+``res_xhigh_chain``, which grew from four to six segments when the integrator
+chain set R1 at six unit segments (rerun on 2026-12-20).
 
 Sign-off
 --------

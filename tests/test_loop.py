@@ -548,20 +548,13 @@ def test_dc_gain_bound_by_hand():
             loop.dc_gain_bound_db(vfs, bits)
 
 
-def test_first_integrator_by_hand():
-    chain = loop.Chain(b=0.1, a=(0.1, 0.2, 0.3, 0.4), c=(1, 1, 1), g=(0, 0), k0=0.3, delay=0.5)
-    result = loop.first_integrator(chain, vfs=1.0, amplitude=0.5, quantisation_snr_db=70.0)
-    # signal (0.25 V)^2/2, noise 70 dB below, thermal 6 dB below that, R1 a third
-    thermal = 0.03125 / 1e7 / 10 ** 0.6
-    r1 = thermal / 3 / (8 * 1.380649e-23 * 398.15 * 2.5e6)
-    print(f"R1 {result.r1:.1f} ohm (hand {r1:.1f}), C1 {result.c1 * 1e12:.3f} pF, I {result.dac_current * 1e6:.2f} uA")
-    assert result.r1 == pytest.approx(r1, rel=1e-9)
-    assert result.c1 == pytest.approx(8e-9 / (0.1 * r1), rel=1e-9)
-    assert result.dac_current == pytest.approx(0.5 / r1, rel=1e-9)
-    for bad in (dict(vfs=0.0), dict(amplitude=-0.1), dict(r1_share=1.5), dict(vfs=float("nan"))):
-        args = {**dict(vfs=1.0, amplitude=0.5, quantisation_snr_db=70.0), **bad}
+def test_full_scale_in_dbm():
+    print(f"1.0 Vpp sine into 50 ohm: {loop.vpp_to_dbm(1.0):.3f} dBm (2.5 mW by hand)")
+    assert loop.vpp_to_dbm(1.0) == pytest.approx(10 * math.log10(2.5), abs=1e-9)
+    assert loop.dbm_to_vpp(loop.vpp_to_dbm(0.7)) == pytest.approx(0.7, rel=1e-12)
+    for vpp in (0.0, -1.0, float("nan")):
         with pytest.raises(loop.LoopError):
-            loop.first_integrator(chain, **args)
+            loop.vpp_to_dbm(vpp)
 
 
 def test_swing_limit():
@@ -611,12 +604,6 @@ def test_design_file_matches_its_generator():
     # the bit stream is chaotic, so a last-digit change elsewhere moves the SNR by a few tenths
     assert runs[0].snr_db == pytest.approx(data["chain"]["peak_snr_db"], abs=0.5)
     derived = data["derived"]
-    first = loop.first_integrator(scaled, derived["vfs_vpp"], 10 ** (data["loop"]["peak_dbfs"] / 20),
-                                  data["loop"]["peak_snr_db"], derived["thermal_margin_db"],
-                                  derived["r1_share"], derived["noise_temp_c"])
-    assert first.r1 == pytest.approx(derived["r1_ohm"], rel=1e-5)
-    assert first.c1 == pytest.approx(derived["c1_f"], rel=1e-5)
-    assert first.dac_current == pytest.approx(derived["dac_current_a"], rel=1e-5)
     assert derived["ota_gbw_min_hz"] == 3 * loop.FS_HZ
     assert scaled.unity_gain() == pytest.approx(data["chain"]["unity_gain_fs"], rel=1e-4)
     assert data["paper"]["acceptable"] == 0
@@ -640,6 +627,8 @@ def test_design_file_refused(tmp_path, text, message):
     ("r1_ohm = ", "r1_ohms = ", "no entry r1_ohm"),
     ("c1_f = ", "c1_f = nan #", "not finite"),
     ("r1_ohm = ", "r1_ohm = -", "must be positive"),
+    ("r2_segments = ", "r2_segments = 0 #", "must be positive"),
+    ("gm1_s = [", "gm1_s = [nan, ", "not finite"),
     ("k0 = ", 'k0 = "x" #', "not a number"),
 ])
 def test_design_entry_refused(tmp_path, old, new, message):

@@ -146,10 +146,11 @@ def test_chain_cell(layout):
 # value against the model card
 
 def test_chain_sized_for_r1():
-    design = tomllib.loads((ROOT / "design" / "loop.toml").read_text())
-    r1 = design["derived"]["r1_ohm"]
+    design = tomllib.loads((ROOT / "design" / "loop.toml").read_text())["integrator"]
+    r1 = design["r1_ohm"]
     chain = cells.CHAIN_SEGMENTS * hand_ohm(cells.CHAIN_WIDTH, cells.CHAIN_LENGTH)
-    print(f"chain {chain:.1f} ohm by hand, R1 {r1:.1f} ohm")
+    print(f"chain {chain:.1f} ohm by hand, R1 {r1:.1f} ohm of {design['r1_segments']} segments")
+    assert cells.CHAIN_SEGMENTS == design["r1_segments"]
     assert chain == pytest.approx(r1, rel=0.01)
 
 

@@ -17,7 +17,7 @@ STACK_BRANCH_PITCH_UM = 3.0
 # resistor is built from the same segment.
 CHAIN_WIDTH = 0.69
 CHAIN_LENGTH = 0.6
-CHAIN_SEGMENTS = 4
+CHAIN_SEGMENTS = 6
 
 
 def label_ports(paint, terminals):

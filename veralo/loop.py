@@ -494,37 +494,60 @@ class Chain:
         return names + [f"g{i + 1}" for i in range(2) if self.g[i] != 0]
 
 
-def chain_loop(chain, gain=None, gbw=None, rc=1.0):
-    """State space of a chain, with an optional OTA DC gain, OTA GBW (multiple of Fs) and RC factor.
+def _per_stage(label, value, empty):
+    """A scalar or four values, one per integrator; None gives empty for all four."""
+    if value is None:
+        return [empty] * 4
+    values = list(value) if isinstance(value, (list, tuple, np.ndarray)) else [value] * 4
+    if len(values) != 4:
+        raise LoopError(f"{label} needs one value or four, got {len(values)}")
+    return values
+
+
+def chain_loop(chain, gain=None, gbw=None, rc=1.0, gm_error=None):
+    """State space of a chain, with an optional OTA DC gain, OTA GBW (multiple of Fs) and RC factor,
+    each one value or one per integrator, and the single-stage OTA's 1/(gm R) term per integrator.
 
     Each integrator sees its OTA as A(s) = gain/(1 + s gain/wu). Without a GBW a stage has one
-    state, its output; with one it has two, its output and the output's slope.
+    state, its output; with one it has two, its output and the output's slope. A gm_error e
+    divides the stage's inputs by 1 + 1/A + e, as a transconductor of finite gm does.
     """
-    for label, value in (("OTA gain", gain), ("OTA GBW", gbw)):
+    gains = _per_stage("OTA gain", gain, None)
+    rcs = _per_stage("RC factor", rc, 1.0)
+    errors = _per_stage("gm error", gm_error, 0.0)
+    for label, value in [("OTA GBW", gbw)] + [("OTA gain", g) for g in gains]:
         if value is not None and (not math.isfinite(value) or value <= 0):
             raise LoopError(f"{label} must be positive and finite, got {value}")
-    if not math.isfinite(rc) or rc <= 0:
-        raise LoopError(f"RC factor must be positive and finite, got {rc}")
+    for value in rcs:
+        if not math.isfinite(value) or value <= 0:
+            raise LoopError(f"RC factor must be positive and finite, got {value}")
+    for value in errors:
+        if not math.isfinite(value) or value < 0:
+            raise LoopError(f"gm error must be zero or positive and finite, got {value}")
+    if gbw is not None and any(errors):
+        raise LoopError("the gm error of a single-stage OTA is modelled without a GBW")
     order = 2 if gbw is not None else 1
     size = 4 * order
     a = np.zeros((size, size))
     b_in = np.zeros(size)
     b_dac = np.zeros((size, 1))
-    inverse_gain = 0.0 if gain is None else 1.0 / gain
     for stage in range(4):
+        rc_stage = rcs[stage]
+        inverse_gain = 0.0 if gains[stage] is None else 1.0 / gains[stage]
+
         # drive: resistive inputs and the DAC current, all over RC
         drive = np.zeros(size)
         drive_in = 0.0
         for source, value in chain.inputs(stage):
             if source < 0:
-                drive_in += value / rc
+                drive_in += value / rc_stage
             else:
-                drive[order * source] += value / rc
-        drive_dac = -chain.a[stage] / rc
-        conductance = chain.conductance(stage) / rc
+                drive[order * source] += value / rc_stage
+        drive_dac = -chain.a[stage] / rc_stage
+        conductance = chain.conductance(stage) / rc_stage
         row = order * stage
         if gbw is None:
-            norm = 1.0 + inverse_gain
+            norm = 1.0 + inverse_gain + errors[stage]
             a[row] = drive / norm
             a[row, row] -= conductance * inverse_gain / norm
             b_in[row] = drive_in / norm
@@ -543,7 +566,7 @@ def chain_loop(chain, gain=None, gbw=None, rc=1.0):
         tuple(name for i in range(4) for name in (f"x{i + 1}", f"dx{i + 1}"))
     return Loop(a=a, b_in=b_in, b_dac=b_dac, delays=(chain.delay,), c=c, d_dac=[-chain.k0],
                 name=chain.name, states=states,
-                notes=dict(gain=gain, gbw=gbw, rc=rc, outputs=list(range(0, size, order))))
+                notes=dict(gain=gain, gbw=gbw, rc=rc, gm_error=gm_error, outputs=list(range(0, size, order))))
 
 
 def target_ntf(order=4, osr=OSR, obg=1.5, optimise=True):
@@ -844,6 +867,13 @@ def dbm_to_vpp(dbm, ohms=50.0):
     return 2 * math.sqrt(2) * math.sqrt(1e-3 * 10 ** (dbm / 10.0) * ohms)
 
 
+def vpp_to_dbm(vpp, ohms=50.0):
+    """Power of a sine of the given peak-to-peak voltage into the given resistance."""
+    if not math.isfinite(vpp) or vpp <= 0:
+        raise LoopError(f"peak-to-peak voltage must be positive, got {vpp}")
+    return 10 * math.log10((vpp / (2 * math.sqrt(2))) ** 2 / ohms / 1e-3)
+
+
 def dc_gain_bound_db(vfs, bits):
     """Equations (6) and (7): 1/Av <= q/2 with q = VFS/2^N, VFS in volts read as a number."""
     if not math.isfinite(vfs) or vfs <= 0:
@@ -852,44 +882,6 @@ def dc_gain_bound_db(vfs, bits):
         raise LoopError(f"resolution must be positive, got {bits}")
     quantum = vfs / 2 ** bits
     return 20 * math.log10(2.0 / quantum)
-
-
-@dataclass
-class FirstIntegrator:
-    r1: float
-    c1: float
-    dac_current: float
-    noise_r1: float
-    noise_thermal: float
-    noise_quantisation: float
-    signal_power: float
-
-
-def first_integrator(chain, vfs, amplitude, quantisation_snr_db, margin_db=6.0, r1_share=1 / 3,
-                     temp_c=125.0, bandwidth=FS_HZ / (2 * OSR)):
-    """R1 from a thermal noise budget, C1 = Ts/(b R1), and the steered DAC current.
-
-    vfs is the differential peak-to-peak full scale, so u = 1 is VFS/2. The thermal noise may
-    reach the quantisation noise at the peak less margin_db, and R1 (two resistors, 8kTR1
-    differential) takes r1_share of it.
-    """
-    for label, value in (("VFS", vfs), ("amplitude", amplitude), ("r1 share", r1_share)):
-        if not math.isfinite(value) or value <= 0:
-            raise LoopError(f"{label} must be positive, got {value}")
-    if r1_share > 1:
-        raise LoopError(f"R1 cannot take more than the whole thermal budget, got {r1_share}")
-    if chain.b <= 0:
-        raise LoopError(f"{chain.name}: the input coefficient b must be positive")
-    signal_power = (amplitude * vfs / 2) ** 2 / 2
-    quantisation = signal_power / 10 ** (quantisation_snr_db / 10)
-    thermal = quantisation / 10 ** (margin_db / 10)
-    noise_r1 = r1_share * thermal
-    kelvin = temp_c + 273.15
-    r1 = noise_r1 / (8 * BOLTZMANN * kelvin * bandwidth)
-    c1 = 1.0 / (FS_HZ * chain.b * r1)
-    current = chain.a[0] / chain.b * (vfs / 2) / r1
-    return FirstIntegrator(r1=r1, c1=c1, dac_current=current, noise_r1=noise_r1, noise_thermal=thermal,
-                           noise_quantisation=quantisation, signal_power=signal_power)
 
 
 def state_peaks(chain, levels, **options):
@@ -926,11 +918,17 @@ def check_swing(peaks_v, limit_vpp=0.6):
 DESIGN_KEYS = {
     "loop": ("obg", "excess_delay_ts", "peak_snr_db", "peak_dbfs", "stable_limit"),
     "chain": ("b", "a", "c", "g", "k0", "unity_gain_fs", "peak_snr_db"),
-    "derived": ("vfs_vpp", "ota_dc_gain_bound_db", "ota_gbw_min_hz", "r1_ohm", "c1_f", "dac_current_a"),
+    "derived": ("vfs_vpp", "ota_dc_gain_bound_db", "ota_gbw_min_hz"),
     "studies": ("rc_window", "trim_range", "trim_bits", "trim_step", "gain_for_1db_db", "gbw_for_1db_fs"),
+    "integrator": ("vfs_vpp", "r1_ohm", "r1_segments", "c1_f", "r2_ohm", "r2_segments", "unit_side_um", "unit_f",
+                   "trim_bits", "trim_step", "drift_k", "dac_current_a", "v_ref_v", "r_dac_ohm"),
+    "stages": ("coefficient", "r_ohm", "c_f", "units", "lsb_units", "dac_current_a", "resonators_ohm"),
+    "kit": ("gm1_s", "cin_f", "ota_noise_v2_hz", "dac_per_ampere_a_hz"),
 }
 POSITIVE_KEYS = {"obg", "peak_snr_db", "stable_limit", "b", "vfs_vpp", "ota_gbw_min_hz", "r1_ohm", "c1_f",
-                 "dac_current_a", "trim_bits", "trim_step"}
+                 "dac_current_a", "trim_bits", "trim_step", "r1_segments", "r2_ohm", "r2_segments", "unit_side_um",
+                 "unit_f", "drift_k", "v_ref_v", "r_dac_ohm", "r_ohm", "c_f", "units", "lsb_units",
+                 "resonators_ohm", "gm1_s", "cin_f", "ota_noise_v2_hz", "dac_per_ampere_a_hz"}
 
 
 def read_design(path):

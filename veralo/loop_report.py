@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from veralo import loop
+from veralo import chain_report, loop
 
 ALPHAS = tuple(float(a) for a in np.round(np.geomspace(0.01, 2.0, 24), 4))
 WPS = (0.0, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
@@ -29,9 +29,6 @@ EXCESS_DELAY = 0.5
 VFS_VPP = 1.0
 SWING_TARGET_V = 0.25
 SWING_LIMIT_VPP = 0.6
-THERMAL_MARGIN_DB = 6.0
-R1_SHARE = 1 / 3
-NOISE_TEMP_C = 125.0
 PAPER_FULL_SCALE_DBM = 13.0
 PAPER_BITS = 11
 
@@ -329,8 +326,6 @@ def main(argv=None):
     unity = scaled.unity_gain()
 
     # derived figures
-    first = loop.first_integrator(scaled, VFS_VPP, peak_run.amplitude, peak_run.snr_db, THERMAL_MARGIN_DB,
-                                  R1_SHARE, NOISE_TEMP_C)
     paper_vpp = loop.dbm_to_vpp(PAPER_FULL_SCALE_DBM)
     bound_paper = loop.dc_gain_bound_db(paper_vpp, PAPER_BITS)
     bound_veralo = loop.dc_gain_bound_db(VFS_VPP, PAPER_BITS)
@@ -351,6 +346,10 @@ def main(argv=None):
     gbw_1db = loop.threshold([o.value for o in gbws], [o.peak_snr_db for o in gbws], nominal)
     log(f"studies: RC window {rc_low:.3f} to {rc_high:.3f}, trim {bits} bits, gain for 1 dB {gain_1db:.1f} dB, "
         f"GBW for 1 dB {gbw_1db:.2f} Fs")
+
+    # integrator chain
+    integrator = chain_report.build(scaled, VFS_VPP, peak_run.amplitude, peak_run.snr_db, (rc_low, rc_high), bits,
+                                    pool_map, args.jobs, log)
 
     # design/loop.toml
     sections = {
@@ -375,10 +374,7 @@ def main(argv=None):
                       unity_gain_fs=unity, swing_vpp=swing_vpp, peaks_v=list(peaks_v),
                       peak_snr_db=scaled_peak.snr_db),
         "derived": dict(vfs_vpp=VFS_VPP, ota_dc_gain_bound_db=bound_veralo, paper_dc_gain_bound_db=bound_paper,
-                        ota_gbw_min_hz=3 * loop.FS_HZ, r1_ohm=first.r1, c1_f=first.c1,
-                        dac_current_a=first.dac_current, noise_r1_v2=first.noise_r1,
-                        noise_thermal_v2=first.noise_thermal, thermal_margin_db=THERMAL_MARGIN_DB,
-                        r1_share=R1_SHARE, noise_temp_c=NOISE_TEMP_C),
+                        ota_gbw_min_hz=3 * loop.FS_HZ),
         "studies": dict(nominal_peak_snr_db=nominal, worst_coefficient=worst_coefficient.value[0],
                         worst_coefficient_error=worst_coefficient.value[1],
                         worst_coefficient_snr_db=worst_coefficient.peak_snr_db,
@@ -386,6 +382,7 @@ def main(argv=None):
                         trim_step=trim_step, trim_bottom_half_step=trim_residual,
                         gain_for_1db_db=gain_1db, gbw_for_1db_fs=gbw_1db),
     }
+    sections.update(chain_report.sections(integrator, peak_run.snr_db))
     write_toml(design / "loop.toml", sections)
     log(f"wrote {design / 'loop.toml'}")
 
@@ -497,15 +494,11 @@ def main(argv=None):
             ["DC gain bound, equations (6) and (7), paper full scale, N = 11", f"{bound_paper:.1f} dB"],
             [f"DC gain bound, same rule, Veralo VFS of {VFS_VPP} Vpp", f"{bound_veralo:.1f} dB"],
             ["DC gain bound, same rule, full scale normalised to 1", f"{bound_normalised:.1f} dB"],
+            [f"Veralo VFS of {VFS_VPP} Vpp as a sine into 50 ohm", f"{loop.vpp_to_dbm(VFS_VPP):.2f} dBm, "
+             f"{PAPER_FULL_SCALE_DBM - loop.vpp_to_dbm(VFS_VPP):.2f} dB below the paper's full scale"],
             ["OTA DC gain that costs 1 dB of peak SNR (leakage study)", f"{gain_1db:.1f} dB"],
             ["OTA GBW, equation (8), 3 Fs", f"{3 * loop.FS_HZ / 1e6:.0f} MHz"],
             ["OTA GBW that costs 1 dB of peak SNR (GBW study)", f"{gbw_1db * loop.FS_HZ / 1e6:.0f} MHz"],
-            ["quantisation noise at the peak (V^2)", f"{first.noise_quantisation:.3g}"],
-            ["thermal noise budget (V^2, in band)", f"{first.noise_thermal:.3g}"],
-            ["R1 share of it (V^2)", f"{first.noise_r1:.3g}"],
-            ["R1", f"{first.r1 / 1e3:.2f} kohm"],
-            ["C1 = Ts/(b R1)", f"{first.c1 * 1e12:.3f} pF"],
-            ["DAC full-scale current (steered)", f"{first.dac_current * 1e6:.2f} uA"],
         ]),
         "Coefficient study (peak SNR in dB)", "",
         table(["coefficient"] + [f"{100 * e:+.0f} %" for e in COEFFICIENT_ERRORS],
@@ -528,6 +521,7 @@ def main(argv=None):
         "OTA GBW study", "",
         table(["GBW / Fs", "GBW (MHz)", "peak SNR (dB)", "stable limit"],
               [[o.value, f"{o.value * loop.FS_HZ / 1e6:.0f}", fmt(o.peak_snr_db, 4), fmt(o.limit)] for o in gbws]),
+        chain_report.report(integrator, peak_run.snr_db, table, fmt),
     ]
     (doc / "loop_results.rst").write_text("\n".join(parts) + "\n")
     log(f"wrote {doc / 'loop_results.rst'} in {time.time() - started:.0f} s")

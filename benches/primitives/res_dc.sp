@@ -5,15 +5,17 @@ res_xhigh_po chain against kit devices of its drawn segment size
 Vcm cm 0 {vdd/2}
 Vdrive top cm 0.1
 
-* drawn chain: four 0.69 x 0.6 um segments with their metal joins
+* drawn chain: six 0.69 x 0.6 um segments with their metal joins
 Xchain top chain_end 0 res_xhigh_chain
 Vchain chain_end cm 0
 
-* the same four segments as kit devices
+* the same six segments as kit devices
 Xref1 top ref1 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
 Xref2 ref1 ref2 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
 Xref3 ref2 ref3 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
-Xref4 ref3 ref_end 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
+Xref4 ref3 ref4 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
+Xref5 ref4 ref5 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
+Xref6 ref5 ref_end 0 sky130_fd_pr__res_xhigh_po_0p69 l=0.6
 Vref ref_end cm 0
 
 .control

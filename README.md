@@ -2,7 +2,7 @@
 
 Veralo is a Python library of SKY130 layout primitives and the low-noise analog blocks drawn with them. Its first customer is the front end of a fourth-order continuous-time sigma-delta modulator clocked at 125 MHz with an oversampling ratio of 25: a gain-boosted telescopic OTA at 1.4 V, its first integrator and a capless LDO.
 
-Two parts are built today. The layout primitives are via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with one to three licon columns on each source and drain, their straps and body tap, the closed p-tap guard ring, matched rows with row-end dummies and one to three licon columns per net (NMOS common-centroid pairs in one or more rows, PMOS pairs in one row, the OTA's split PMOS load, NMOS and PMOS cascode mirrors with their own mirror and cascode finger counts, and plain mirrors), cap_mim_m3_1 unit arrays with a ring of dummy units, and res_xhigh_po segments in series with end dummies (described in `doc/primitives.rst`). A structure check (`veralo.checks.structure`) finds open guard rings or rings of the wrong tap, matched rows without end dummies, pairs and groups named by gate and drain net (a split load, a mirror) whose halves differ, leave their ratio or lost their common centroid, and MIM arrays and resistor rows without their dummies. The loop model (`veralo.loop`, described in `doc/loop_model.rst`) simulates the single-bit continuous-time loop, chooses the loop filter and derives the OTA figures and the first integrator's R1, C1 and DAC current into `design/loop.toml`. Everything that is not built yet is listed in `signoff/pending`.
+Two parts are built today. The layout primitives are via stacks between li and met4, multi-finger nfet_01v8_lvt and pfet_01v8_lvt devices with one to three licon columns on each source and drain, their straps and body tap, the closed p-tap guard ring, matched rows with row-end dummies and one to three licon columns per net (NMOS common-centroid pairs in one or more rows, PMOS pairs in one row, the OTA's split PMOS load, NMOS and PMOS cascode mirrors with their own mirror and cascode finger counts, and plain mirrors), cap_mim_m3_1 unit arrays with a ring of dummy units, and res_xhigh_po segments in series with end dummies (described in `doc/primitives.rst`). A structure check (`veralo.checks.structure`) finds open guard rings or rings of the wrong tap, matched rows without end dummies, pairs and groups named by gate and drain net (a split load, a mirror) whose halves differ, leave their ratio or lost their common centroid, and MIM arrays and resistor rows without their dummies. The loop model (`veralo.loop`, described in `doc/loop_model.rst`) simulates the single-bit continuous-time loop, chooses the loop filter and derives the OTA figures. Its integrator chain (`veralo.chain`) sizes every integrator around a single-stage OTA from kit figures that it reads with short ngspice runs: R1, VFS, R2 and the later stages, one MIM unit with a shared 5-bit trim and its drift allowance, the noise budget and the DAC reference, all written to `design/loop.toml`. `veralo.restc` writes a res_xhigh_po model with the card's temperature coefficient restored, for the project's own benches. Everything that is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -41,7 +41,7 @@ pydsm (the delta-sigma toolbox) is built from source when it is installed and ne
 
 | Folder | Contents |
 |---|---|
-| `veralo/` | the kit reader (`tech.py`), the primitives (`layout.py`), the test cells (`cells.py`), the build scripts, the junction writer (`junctions.py`), the contact study (`contact_study.py`), the structure check (`checks/structure.py`), and the loop model (`loop.py`) with its report (`loop_report.py`) |
+| `veralo/` | the kit reader (`tech.py`), the primitives (`layout.py`), the test cells (`cells.py`), the build scripts, the junction writer (`junctions.py`), the contact study (`contact_study.py`), the structure check (`checks/structure.py`), the loop model (`loop.py`), the integrator chain (`chain.py`) and their report (`loop_report.py`, `chain_report.py`), short kit runs (`spice.py`) and the corrected resistor model (`restc.py`) |
 | `design/` | design values generated from code (`loop.toml`), committed with their generator |
 | `xschem/` | one schematic per test cell, drawn apart from the layout |
 | `benches/` | ngspice decks, one folder per block |
