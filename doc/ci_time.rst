@@ -4,7 +4,7 @@ CI time
 CI must end within 60 minutes on a machine with two cores. The figures below
 come from ``bash .ci/run`` on a clean clone with an empty ``HOME``, run on
 2026-12-20 under ``taskset -c 0,1`` so that it had two of the machine's cores,
-after the matched rows of the OTA were added (18 test cells). The step times are
+after the integrator chain was added to the loop model (18 test cells). The step times are
 those that ``.ci/run`` prints, and the pytest time is pytest's own. The parts of
 ``make test`` after pytest were not timed apart in this run.
 
@@ -16,24 +16,24 @@ those that ``.ci/run`` prints, and the pytest time is pytest's own. The parts of
      - Time
      - Budget
    * - Install system packages and check the tools
-     - 3 s
+     - 4 s
      - 3 min
    * - Create ``.venv`` and install the package from PyPI, building pydsm
-     - 95 s
+     - 87 s
      - (part of the install budget)
    * - ``make test``
-     - 94 s
+     - 91 s
      - 15 min
-   * - of which pytest (436 tests and 1 listed miss)
-     - 39 s
+   * - of which pytest (487 tests and 1 listed miss)
+     - 41 s
      - 5 min
    * - of which layouts and netlists, the structure check, ``signoff run
        signoff/primitives.toml`` with its four faults, and the junction
        comparison
-     - 55 s
+     - 50 s
      - 10 min
    * - Total
-     - 192 s
+     - 182 s
      - 60 min
 
 ``make contact-study`` is not part of CI. It signs off six variants of the MOS
