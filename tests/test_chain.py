@@ -144,7 +144,7 @@ def test_gm_error_step_by_hand():
     # take b/norm with the leak, less the g1 path back from x2 (third order in time)
     norm = 1 + 1 / gain + error
     leak = (chain.b + chain.g[0]) / (gain * norm)
-    hand = chain.b / norm * (1 - math.exp(-leak)) / leak * (1 - chain.c[0] * chain.g[0] / (6 * norm * 1.001))
+    hand = chain.b / norm * (1 - math.exp(-leak)) / leak * (1 - chain.c[0] * chain.g[0] / (6 * norm))
     print(f"x1 after one period: {step[0]:.7f}, hand {hand:.7f} (without e {chain.b / (1 + 1 / gain):.7f})")
     assert step[0] == pytest.approx(hand, rel=1e-6)
 
