@@ -498,7 +498,7 @@ def test_read_cards_refuses_a_garbled_resbody(tmp_path):
     assert text.count(line) == 1
     models.write_text(text.replace(line, ".model resbody r tc1 = {-1.47x-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs}"))
     print("resbody tc1 of res_xhigh_po garbled")
-    with pytest.raises(ch.ChainError, match=r"models_resistors.spice: the resbody or reshead coefficients"):
+    with pytest.raises(ch.ChainError, match=r"models_resistors.spice: body tc1 of sky130_fd_pr__res_xhigh_po is not"):
         ch.read_cards(tmp_path)
 
 

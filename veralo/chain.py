@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from veralo import loop
+from veralo import loop, restc
 from veralo.loop import BOLTZMANN, FS_HZ, OSR, LoopError
 
 TS = 1.0 / FS_HZ
@@ -44,21 +44,22 @@ def _corner_value(text, name, path):
 
 @dataclass
 class ResistorCard:
-    """res_xhigh_po from the model card: sheet and head factor per corner, body and head coefficients."""
+    """res_xhigh_po from the model card: sheet and head factor per corner, body card, head coefficients."""
     sheet: dict
     head: dict
-    body_tc1: tuple
-    body_tc2: float
+    body: restc.BodyCard
     head_tc1: float
     head_tc2: float
-    tnom: float
+
+    @property
+    def tnom(self):
+        return self.body.tnom
 
     def tc1(self, res):
-        return self.body_tc1[0] + self.body_tc1[1] * self.sheet[res]
+        return self.body.tc1(self.sheet[res])
 
     def body_factor(self, res, temp):
-        delta = temp - self.tnom
-        return 1 + self.tc1(res) * delta + self.body_tc2 * delta ** 2
+        return self.body.factor(temp, self.sheet[res])
 
     def segment(self, width, length, res, temp):
         """Ohms of one segment: two heads and the body, each with its own coefficient."""
@@ -68,13 +69,14 @@ class ResistorCard:
         narrow = 0.0672 * max(0.69 - width, 0.0)
         delta = temp - self.tnom
         body = self.sheet[res] * (length - 0.0592) / (weff - narrow) * self.body_factor(res, temp)
-        head = 188.2 / (weff - narrow + 1.41) * self.head[res] * (1 + self.head_tc1 * delta + self.head_tc2 * delta ** 2)
+        head = 188.2 / (weff - narrow + 1.41) * self.head[res] \
+            * (1 + self.head_tc1 * delta + self.head_tc2 * delta ** 2)
         return body + 2 * head
 
     def coefficient(self, res, temp):
         """Relative slope of the body, (dR/dT)/R per kelvin."""
         delta = temp - self.tnom
-        return (self.tc1(res) + 2 * self.body_tc2 * delta) / self.body_factor(res, temp)
+        return (self.tc1(res) + 2 * self.body.tc2 * delta) / self.body_factor(res, temp)
 
 
 @dataclass
@@ -109,21 +111,18 @@ def read_cards(combined):
         area[corner] = _corner_value(text, "sw_cap_mim_ca", path)
         grow[corner] = _corner_value(text, "sw_cap_mim_dw", path) * 1e6
 
-    # read the body and head coefficients inside the res_xhigh_po subckt
-    text = models.read_text()
-    block = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?^\.ends", text, re.M | re.S)
-    if not block:
-        raise ChainError(f"{models}: no sky130_fd_pr__res_xhigh_po subckt")
-    number = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
-    body = re.search(rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{({number})([-+][0-9.]+(?:[eE][-+]?[0-9]+)?)"
-                     r"\*sw_sky130_fd_pr__res_xhigh_po_rs\}"
-                     r"\s+tc2\s*=\s*([-+0-9.eE]+)\s+tnom\s*=\s*([-+0-9.eE]+)", block.group(0))
-    heads = re.search(r"\.model\s+reshead\s+r\s+tc1\s*=\s*([-+0-9.eE]+)\s+tc2\s*=\s*([-+0-9.eE]+)", block.group(0))
-    if not body or not heads:
-        raise ChainError(f"{models}: the resbody or reshead coefficients are not in the expected form")
-    return (ResistorCard(sheet=sheet, head=head, body_tc1=(float(body.group(1)), float(body.group(2))),
-                         body_tc2=float(body.group(3)), head_tc1=float(heads.group(1)),
-                         head_tc2=float(heads.group(2)), tnom=float(body.group(4))),
+    # read the body card as the corrected model does, and the head coefficients beside it
+    try:
+        block = restc.subckt_block(models.read_text(), restc.DEVICE, models)
+        body = restc.body_card(block, models)
+    except restc.ResistorModelError as error:
+        raise ChainError(str(error)) from None
+    heads = re.search(r"\.model\s+reshead\s+r\s+tc1\s*=\s*([-+0-9.eE]+)\s+tc2\s*=\s*([-+0-9.eE]+)",
+                      "\n".join(block))
+    if not heads:
+        raise ChainError(f"{models}: the reshead coefficients are not in the expected form")
+    return (ResistorCard(sheet=sheet, head=head, body=body, head_tc1=float(heads.group(1)),
+                         head_tc2=float(heads.group(2))),
             MimCard(area=area, grow=grow))
 
 
