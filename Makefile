@@ -1,13 +1,14 @@
 # Veralo build, sign-off and tests
 
 VENV := .venv
+JOBS ?= 4
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 RUN := PYTHONPATH=$(CURDIR) OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON)
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all venv views layouts netlists models signoff test pytest signoff-all pending doc clean check-structure \
-	contact-study check-junctions
+	contact-study check-junctions tables sizes check-sizes ota-runs
 
 all: venv views signoff
 
@@ -19,14 +20,32 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-# Rebuild every layout and netlist from source; the build step of every fault.
-views: layouts netlists
+# Rebuild the OTA sizes, every layout and every netlist from source; the build step of every fault.
+views: sizes layouts netlists
 
 layouts:
 	$(RUN) -m veralo.build --out build/gds
 
 netlists:
 	$(RUN) -m veralo.netlist --out build/netlist $(wildcard xschem/*.sch)
+
+# Build the gm/ID tables that the OTA sizing reads
+tables:
+	$(RUN) -m veralo.sizing.tables --out build/gmid --jobs 4
+
+# Regenerate design/ota_sizes.toml and the sizing netlist from veralo/sizing/design.py
+sizes: tables
+	$(RUN) -m veralo.sizing write --netlist build/ota/ota_sizing.spice
+
+# Fail when the committed design/ota_sizes.toml differs from what the sizing code generates
+check-sizes: tables
+	$(RUN) -m veralo.sizing check
+
+# Run every OTA bench on the sizing netlist at the 27 combinations, and the two studies (not part of CI)
+ota-runs: models
+	$(RUN) -m veralo.sizing run --out build/ota_runs --jobs $(JOBS)
+	$(RUN) -m veralo.sizing mismatch --out build/ota_mismatch --jobs $(JOBS)
+	$(RUN) -m veralo.sizing cut --out build/ota_cut --jobs $(JOBS)
 
 signoff: views
 	signoff run signoff/primitives.toml

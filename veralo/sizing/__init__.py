@@ -1,0 +1,1 @@
+"""OTA sizing"""

@@ -1,0 +1,256 @@
+"""OTA runs at the 27 combinations"""
+
+import json
+import math
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from veralo.sizing import benches
+from veralo.sizing.benches import BenchError, COMBINATIONS, STRATEGIES
+
+TIMEOUT = 900
+VCM = 0.78
+
+
+def ngspice(deck, folder):
+    """Run one deck in its own folder with one thread; returns stdout and the name = value figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    if result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I):
+        raise BenchError(f"ngspice failed in {folder}:\n{text[-1500:]}")
+    figures = {name.lower(): float(value)
+               for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+(?:[eE][-+]?\d+)?)\s*$",
+                                              result.stdout, re.M)}
+    return result.stdout, figures
+
+
+def robust(make, folder, cm=True):
+    """Run a deck with each operating-point strategy until its operating point is the OTA's own."""
+    tried = []
+    for strategy in STRATEGIES:
+        where = Path(folder) / strategy.replace(" ", "_").replace("=", "")
+        text, figures = ngspice(make(strategy), where)
+        if benches.sane(figures, VCM, cm):
+            return text, figures, strategy, where
+        tried.append(strategy)
+    raise BenchError(f"no operating-point strategy ({', '.join(tried)}) found the OTA's own point in {folder}")
+
+
+def need(figures, names, where):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise BenchError(f"{where}: ngspice printed no {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def run_combination(sizes, combination, models, root, devices=()):
+    """Every bench at one combination; returns the figures, the strategy of each bench and the device table."""
+    folder = Path(root) / combination.name
+    result = {"combination": combination.name, "strategies": {}}
+
+    def bench(name, make, cm=True):
+        text, figures, strategy, where = robust(
+            lambda strategy: make(sizes, combination, models, strategy, VCM), folder / name, cm)
+        result["strategies"][name] = strategy
+        return text, figures, where
+
+    text, figures, _ = bench("ac", lambda *args: benches.ac_deck(*args, devices=devices))
+    result["ac"] = need(figures, ("gain_db", "gbw_mhz", "pm_deg", "gbw_wired_mhz", "pm_wired_deg", "check_idd"),
+                        f"ac at {combination.label}")
+    result["ac"]["idd_ma"] = result["ac"].pop("check_idd") * 1e3
+    result["op"] = benches.operating_points(figures, devices)
+    result["node"] = {"check_vmid": figures["check_vmid"], "check_cm": figures["check_cm"]}
+
+    _, figures, _ = bench("noise", benches.noise_deck)
+    result["noise"] = need(figures, ("vn_nv",), f"noise at {combination.label}")
+
+    _, figures, _ = bench("cmloop", benches.cmloop_deck)
+    result["cmloop"] = need(figures, ("pm_deg", "loop_ugf_hz", "loop_dc_db"), f"cmloop at {combination.label}")
+
+    points, strategies = swing(sizes, combination, models, folder / "swing")
+    result["swing"] = benches.swing_figures(points)
+    result["strategies"]["swing"] = strategies
+
+    _, figures, where = bench("cmstep", benches.cmstep_deck)
+    final = final_common_mode(sizes, combination, models, folder / "cmstep_final")
+    times, values = benches.read_wrdata(where / "cmstep.txt")
+    start = need(figures, ("cm_start",), f"cmstep at {combination.label}")["cm_start"]
+    result["cmstep"] = {"final_v": final, "error_mv": (values[-1] - final) * 1e3,
+                        "settle_ns": benches.settle_time(times, values, final, 0.2e-6, 0.5e-3) * 1e9,
+                        "overshoot_mv": (max(values) - final) * 1e3, "start_v": start}
+
+    _, figures = benches_startup(sizes, combination, models, folder / "startup")
+    result["startup"] = figures
+    result["startup"]["cm_error_mv"] = (figures["start_cm"] - result["node"]["check_cm"]) * 1e3
+    result["startup"]["idd_error_pct"] = (figures["start_idd"] / (result["ac"]["idd_ma"] * 1e-3) - 1) * 100
+    return result
+
+
+def swing(sizes, combination, models, folder):
+    """The swing sweep, with every point whose operating point is false run again by the next strategy."""
+    left = benches.swing_targets()
+    kept, used = {}, []
+    for strategy in STRATEGIES:
+        text, _ = ngspice(benches.swing_deck(sizes, combination, models, strategy, VCM, left),
+                          Path(folder) / strategy.replace(" ", "_").replace("=", ""))
+        records = benches.swing_records(text)
+        for target in list(left):
+            if target in records and benches.point_sane(records[target], VCM):
+                kept[target] = records[target]
+                left.remove(target)
+        used.append(strategy)
+        if not left:
+            return [(kept[target][0], kept[target][1]) for target in sorted(kept)], used
+    raise BenchError(f"swing targets {left} found no true operating point in {folder}")
+
+
+def final_common_mode(sizes, combination, models, folder):
+    """Output common mode at the DC point with vcm 50 mV up, which the step must settle to."""
+    def make(strategy):
+        return benches.ac_deck(sizes, combination, models, strategy, VCM).replace(
+            f"Vcm vcm 0 {VCM:g}", f"Vcm vcm 0 {VCM + benches.CMSTEP_V:g}")
+    for strategy in STRATEGIES:
+        _, figures = ngspice(make(strategy), Path(folder) / strategy.replace(" ", "_").replace("=", ""))
+        if benches.sane(figures, VCM + benches.CMSTEP_V):
+            return figures["check_cm"]
+    raise BenchError(f"no operating point found at vcm + {benches.CMSTEP_V:g} V in {folder}")
+
+
+def benches_startup(sizes, combination, models, folder):
+    text, figures = ngspice(benches.startup_deck(sizes, combination, models, STRATEGIES[0], VCM), folder)
+    return text, need(figures, ("start_cm", "start_idd", "start_diff"), f"start-up at {combination.label}")
+
+
+def run_all(sizes, models, root, jobs=4, combinations=COMBINATIONS, log=print):
+    devices = tuple(sizes.devices)
+    started = time.time()
+    results = {}
+
+    def one(combination):
+        outcome = run_combination(sizes, combination, models, root, devices)
+        log(f"{combination.label}: gain {outcome['ac']['gain_db']:.1f} dB, GBW {outcome['ac']['gbw_mhz']:.1f} MHz, "
+            f"PM {outcome['ac']['pm_deg']:.1f} deg, CM PM {outcome['cmloop']['pm_deg']:.1f} deg, "
+            f"noise {outcome['noise']['vn_nv']:.2f} nV/rtHz, IDD {outcome['ac']['idd_ma']:.4f} mA, "
+            f"swing {outcome['swing']['swing_vpp']:.3f} Vpp at {outcome['swing']['gain_edge_db']:.1f} dB")
+        return combination.name, outcome
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, outcome in pool.map(one, combinations):
+            results[name] = outcome
+    log(f"ran {len(results)} combinations in {time.time() - started:.0f} s with {jobs} jobs")
+    return results
+
+
+def write(results, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(results, indent=1, sort_keys=True) + "\n")
+
+
+# mismatch study of the booster branches
+
+MISMATCH_SEED = 2412
+MISMATCH_SAMPLES = 40
+MISMATCH_COMBINATIONS = (benches.Combination("ss", 125.0, 1.26), benches.Combination("tt", 27.0, 1.4))
+
+
+def mismatch_sample(sizes, combination, models, folder, seed, devices):
+    """One mismatch sample: the kit's mismatch switch on, a fixed seed, and the ac bench with its device table."""
+    def make(strategy):
+        text = benches.ac_deck(sizes, combination, models, strategy, VCM, devices=devices)
+        return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").replace(
+            ".option rshunt=1e12", f".option seed={seed}\n.option rshunt=1e12", 1)
+    _, figures, strategy, _ = robust(make, folder)
+    table = benches.operating_points(figures, devices)
+    currents = {name: abs(table[name]["id"]) for name in BOOSTER_DEVICES}
+    least = min(currents, key=currents.get)
+    return {"seed": seed, "gain_db": figures["gain_db"], "least_branch": least,
+            "least_ua": currents[least] * 1e6, "strategy": strategy}
+
+
+# every device that carries a booster branch's current
+BOOSTER_DEVICES = ("MAT", "MAP", "MAN", "MKP", "MKN", "MKCP", "MKCN", "MASP", "MASN", "MCT", "MCA1", "MCA2", "MCB",
+                   "MBTp", "MBAp", "MBBp", "MBSAp", "MBSBp", "MBCAp", "MBCBp", "MBMAp", "MBMBp",
+                   "MBTn", "MBAn", "MBBn", "MBSAn", "MBSBn", "MBCAn", "MBCBn", "MBMAn", "MBMBn")
+
+
+def mismatch(sizes, models, root, jobs=4, samples=MISMATCH_SAMPLES, log=print):
+    devices = tuple(device for device in sizes.devices if device.name in BOOSTER_DEVICES)
+    jobs_list = [(combination, MISMATCH_SEED + index) for combination in MISMATCH_COMBINATIONS
+                 for index in range(samples)]
+
+    def one(item):
+        combination, seed = item
+        return combination.name, mismatch_sample(sizes, combination, models,
+                                                 Path(root) / combination.name / f"seed{seed}", seed, devices)
+
+    results = {combination.name: [] for combination in MISMATCH_COMBINATIONS}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, sample in pool.map(one, jobs_list):
+            results[name].append(sample)
+    for name, items in results.items():
+        least = min(items, key=lambda item: item["least_ua"])
+        gains = [item["gain_db"] for item in items]
+        log(f"{name}: {len(items)} samples, least booster branch {least['least_ua']:.3f} uA in "
+            f"{least['least_branch']} (seed {least['seed']}), DC gain {min(gains):.1f} to {max(gains):.1f} dB")
+    return results
+
+
+# booster_bias_open: the current into the An booster's own PMOS bias diode is cut
+
+CUT_DEVICE = "MAB"
+CUT_NET = "vbpa"
+
+
+def cut_booster_bias(text):
+    """The OTA netlist with the drain of the An bias sink moved to a net of its own, so the An booster's PMOS
+    bias diode gets no current."""
+    out, cut = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == f"X{CUT_DEVICE}":
+            if words[1] != CUT_NET:
+                raise BenchError(f"X{CUT_DEVICE} drains {words[1]}, not {CUT_NET}; the cut no longer fits")
+            words[1] = f"{CUT_NET}_cut"
+            line = " ".join(words)
+            cut += 1
+        out.append(line)
+    if cut != 1:
+        raise BenchError(f"the netlist holds {cut} X{CUT_DEVICE} lines, not one")
+    return "\n".join(out)
+
+
+def cut_combination(sizes, combination, models, folder):
+    """Gain and M3 gate voltage with the cut, at the first strategy whose point is a real one (no rail-far
+    solver point); the common mode need not hold, because the cut may take it away."""
+    body = benches.netlist.subckt(sizes, resistor=benches.netlist.CORRECTED_RESISTOR)
+    for strategy in STRATEGIES:
+        text = benches.ac_deck(sizes, combination, models, strategy, VCM).replace(body, cut_booster_bias(body))
+        text = text.replace("print check_vmid check_idd check_cm",
+                            "let m3_gate = v(xota.g3p)\nprint check_vmid check_idd check_cm m3_gate")
+        _, figures = ngspice(text, Path(folder) / strategy.replace(" ", "_").replace("=", ""))
+        if abs(figures.get("check_vmid", 99)) < 2 and 0 < figures.get("check_idd", -1) < 0.8e-3:
+            return {"gain_db": figures["gain_db"], "m3_gate_v": figures["m3_gate"], "strategy": strategy}
+    raise BenchError(f"no operating point found with the cut in {folder}")
+
+
+def cut_all(sizes, models, root, jobs=4, log=print):
+    def one(combination):
+        result = cut_combination(sizes, combination, models, Path(root) / combination.name)
+        log(f"{combination.label}: gain {result['gain_db']:.1f} dB, M3 gate {result['m3_gate_v']:.3f} V")
+        return combination.name, result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, COMBINATIONS))
