@@ -13,9 +13,10 @@ now carries.
 The layout primitives (via stack, multi-finger LVT MOS, closed p-tap guard ring,
 NMOS and PMOS common-centroid pairs, split load, cascode and plain mirrors, MIM
 unit array and res_xhigh_po segments),
-the structure check, the loop model and its integrator chain are built. The OTA, the integrator and the LDO do not
-exist yet, so most of the tests named here are not built. Each such row says so
-and, where one exists, names its entry in ``signoff/pending``.
+the structure check, the loop model, its integrator chain and the OTA's sizing
+are built. The OTA's schematic, layout and sign-off, the integrator and the LDO
+do not exist yet, so some of the tests named here are not built. Each such row
+says so and, where one exists, names its entry in ``signoff/pending``.
 
 Findings on the architecture
 ----------------------------
@@ -67,9 +68,12 @@ Findings on the architecture
        wide pair), and the current is found in the CMFB and bias branches.
        The tail reference copies the tail's VDS, or the tail uses L of 1 um
        or more.
-     - Not built yet. spec:gbw of the OTA sign-off at all 27 combinations
-       (``veralo:ota:gbw``) and the sizing prediction compared with the
-       schematic ac bench at tt (``veralo:ota:sizing``).
+     - The sizing budgets the output node from the drawn sizes and the
+       tables, and ``test_predicted_gbw_within_ten_percent`` compares its GBW
+       with the ac bench on the sizing netlist at tt. The ac bench of
+       ``make ota-runs`` gives GBW at all 27 combinations with and without
+       25 fF of wiring on each output (``doc/ota_results.rst``). spec:gbw of
+       the OTA sign-off is not built yet (``veralo:ota:gbw``).
    * - R3
      - DC gain at tt. M1 and M7 sit at a VDS of about 0.15 V, so at L of
        0.35 um ro1 is 5.6 kohm and ro7 is below 2 kohm. A half-circuit with
@@ -81,10 +85,14 @@ Findings on the architecture
        device's real VDS. Each booster must reach 40 dB or more, M5 and M7
        use L of 0.5 to 1 um, and the CMFB sensing never loads an output below
        2 Mohm at its lowest corner.
-     - Not built yet. spec:dc_gain and spec:swing_gain of the OTA sign-off
-       (``veralo:ota:dc_gain``, ``veralo:ota:swing_gain``) and the sizing
-       prediction against the schematic ac bench at tt
-       (``veralo:ota:sizing``).
+     - The sizing computes the output resistance from ro at each device's
+       estimated VDS with each booster's gain and the sense resistor at its
+       corner, and ``test_predicted_gain_within_ten_percent`` compares it with
+       the ac bench at tt. ``test_sense_resistor_holds_two_megaohm_at_its_lowest_corner``
+       holds the sense resistor. The ac and swing benches of ``make ota-runs``
+       give the gain at 27 combinations. spec:dc_gain and spec:swing_gain of
+       the OTA sign-off are not built yet (``veralo:ota:dc_gain``,
+       ``veralo:ota:swing_gain``).
    * - R4
      - RC spread. res_xhigh_po moves by about -2.5e-3 per kelvin on top of
        its corners, so RC reaches 1.55 times nominal at ss and -40 °C with res
@@ -144,10 +152,15 @@ Findings on the architecture
      - Both faults are planted in the sizing code. Their build is
        ``make views``, which regenerates sizes, netlists and layouts without
        the comparison, and the comparison runs as a separate CI step.
-     - Not built yet. The fault entries of the OTA sign-off
-       (``veralo:ota:fault:tail_halved``,
-       ``veralo:ota:fault:input_pair_quarter``) and the CI step that compares
-       the committed sizes (``veralo:ota:sizing``).
+     - The CI step ``make check-sizes`` compares the committed
+       ``design/ota_sizes.toml`` with what ``veralo/sizing/design.py``
+       generates, before ``make test``, and ``make views`` regenerates the
+       sizes without it. ``test_check_fails_on_a_changed_file`` and
+       ``test_check_fails_on_a_missing_file`` hold the comparison. The tail
+       ratio (``TAIL_RATIO``) and the pair's width rule (``pair_width``) are
+       where the two patches go. The fault entries themselves are not built
+       yet (``veralo:ota:fault:tail_halved``,
+       ``veralo:ota:fault:input_pair_quarter``).
    * - R8
      - LDO at ss, -40 °C and 1.62 V in. The nvt pass device (W 200 um,
        L 0.5 um, source at 1.4 V) needs a VGS of 0.115 to 0.131 V at 0.6 mA
@@ -454,6 +467,177 @@ belong to the OTA's main stack and its block, which are not built yet.
        ``test_capacitor_from_a_half`` (to the other half and to the tap) in
        ``tests/test_structure.py``. Each fails on the trace as it was before
        the fix.
+
+Findings on the OTA budget, booster and whole-OTA changes
+--------------------------------------------------------
+
+Three reviews of the OTA section found the cases O1 to O4 (budget), B1 to B3
+(booster) and W1 to W5 (whole OTA). The sizing code meets each of them, and
+each row names the run or test that shows it. The runs are ``make ota-runs``
+of 2026-12-20 on the committed sizes, tabled in ``doc/ota_results.rst``. B1
+and B2 belong to the fault entries and the integrator benches and have no row
+here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - A booster modelled as an ideal source overstates GBW. A 40 MHz booster
+       as a transconductance into its own node took GBW at ss, 125 °C and
+       1.26 V from 383.7 to 334.5 MHz, because above the booster's unity gain
+       Cgs3 pulls the M3 gate with its source.
+     - high
+     - Every sizing run uses transistor-level boosters. 0.8 pF holds each M3
+       gate, and one fully differential An booster drives both.
+     - The ac bench of ``make ota-runs`` on the whole OTA in kit devices,
+       GBW at all nine 125 °C combinations (``doc/ota_results.rst``).
+   * - O2
+     - The tail cannot buy GBW back: 460 uA of tail reaches 376.3 MHz and
+       already sums to 610 uA with the rest.
+     - high
+     - The tail stays at 400 uA and the sizing's current table counts every
+       branch. GBW comes from the M3 gate capacitor and a wide pair.
+     - The supply current of the ac bench at 27 combinations, and
+       ``test_budget_just_past_the_limit_is_refused``.
+   * - O3
+     - Faster boosters cost phase margin and still miss GBW (54.5 to 55.3
+       degrees at 100 MHz).
+     - medium
+     - The slow An booster with 0.8 pF on each output and a narrower M3,
+       which raise the pole at the M3 sources, and PM shown at 27
+       combinations.
+     - The ac bench of ``make ota-runs``, phase margin at 27 combinations.
+   * - O4
+     - A split load helps only with a low-gain CMFB amplifier, because with a
+       high output resistance the fraction cancels and the loop crosses near
+       85 MHz with about 0 degrees.
+     - medium
+     - A diode-loaded error amplifier drives 15 % of each load. The fixed
+       part takes the same voltage through a low-pass (RLP), so the fast loop
+       sees only the CMFB part.
+     - The cmloop bench (Tian's injection at the CMFB output) at 27
+       combinations, and ``test_tian_loop_gain_matches_a_two_pole_loop`` for
+       the method.
+   * - B3
+     - The study's totals left out 38.9 uA of bias, and the tail-tracking
+       replica and the booster's common-mode control were in no line.
+     - medium
+     - Every branch that draws from vdd is in the sizing's budget
+       (``SUPPLY_BRANCHES``), and the supply bench draws the reference from
+       vdd.
+     - ``test_budget_just_past_the_limit_is_refused`` and the supply current
+       of the ac bench at 27 combinations.
+   * - W1
+     - Bias drops made by currents through res_xhigh_po fall to 0.77 to 0.80
+       of their 27 °C value at 125 °C in silicon, which ngspice does not show,
+       and take VSD7 and VDS1 down by 30 to 50 mV.
+     - high
+     - No resistor sets a bias. vref3 and vrefp are MOS replicas (a sparse
+       follower from vcm, and the difference of two PMOS VSG), and the sense
+       and low-pass resistors carry no DC current. The benches use the
+       temperature-corrected res_xhigh_po.
+     - The operating-point tables of ``doc/ota_results.rst`` at ss, -40 °C,
+       1.26 V and ff, 125 °C, 1.54 V, with the margin of every device.
+   * - W2
+     - The Ap current sources ran below VDSAT and starved the folded
+       branches, 2 to 3.7 sigma of mismatch from cut-off.
+     - medium
+     - Every booster branch carries 1 uA or more by design, the sizing
+       refuses less, and the booster branches are run over 40 mismatch
+       samples at ss, 125 °C, 1.26 V and at tt. The first sizing (1 uA Ap
+       output branches) failed that study, and the fold sources were raised.
+     - ``make ota-runs`` mismatch study and
+       ``test_booster_branch_under_one_microamp_is_refused``.
+   * - W3
+     - The 10 uA reference was left out of the total, and the shift current
+       returned through the tail's reference branch, 1.4 uA of excess costing
+       45 uA of tail.
+     - medium
+     - No shift current exists: the reference current enters the tail's
+       reference branch directly. The supply bench draws it from vdd, and the
+       reference device is one whole finger of M0.
+     - The supply current of the ac bench at 27 combinations.
+   * - W4
+     - The sense network's time constant (140 to 190 ns) and its midpoint
+       capacitance leave an overshoot after a step of vcm that takes 0.5 to
+       0.7 us to fall to 0.5 mV.
+     - medium
+     - The sizing prints Rs Cs and Cmid/(2 Cs). The step bench runs 2.3 us
+       after the step and takes its final value from a DC point.
+     - The cmstep bench of ``make ota-runs`` at 27 combinations and
+       ``python -m veralo.sizing predict``.
+   * - W5
+     - Cutting the gate net of the An booster's PMOS sources pulls it to
+       ground, so the M3 gates rise and a plain cascode keeps about 64 dB.
+     - low
+     - The patch cuts the current into the An booster's own PMOS bias diode
+       (MAB's drain), so the M3 gates fall.
+     - The cut study of ``make ota-runs`` at 27 combinations, with the gain
+       and the M3 gate voltage (``doc/ota_results.rst``), and
+       ``test_cut_moves_only_the_bias_sink_drain``. The fault entries come
+       with the OTA's layout.
+
+Findings of the OTA sizing
+--------------------------
+
+Sizing the whole OTA turned up these cases. Each has its fix in the sizing
+code, and each was found in runs of the sizing netlist on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The fixed load part biased from a replica (tail finger, input device on
+       vcm, M5 copies, M7 as a wide-swing diode) fails at ff and 125 °C,
+       where the pfet_01v8_lvt threshold is about 0.1 V. VSG7 less VSD7 is
+       then under VDSAT of the M5 copy, the copy enters triode, the fixed
+       part carries 0.92 of its branch and the output common mode rises by
+       90 mV.
+     - high
+     - The fixed part's gate takes the CMFB output through a 250 kohm
+       low-pass, so at DC the loop sets the whole load.
+     - The output common mode printed by every bench at 27 combinations.
+   * - Z2
+     - The Ap boosters' input noise through ro of M7 was two thirds of the
+       noise, 9.2 nV/rtHz at ss, 125 °C and 1.26 V with L of 0.5 um loads and
+       a 4 uA Ap tail.
+     - high
+     - L of 0.75 um on the loads, an 8 uA Ap tail with a wider pair, so
+       the fold sources and mirror add little against the pair's gm.
+     - The noise bench at 27 combinations, and the prediction's Ap share.
+   * - Z3
+     - The common-mode loop crossed at 14 to 18 MHz with 37 to 42 degrees at
+       tt and 125 °C, because the CMFB diode (10 uA) into 0.2 of the loads'
+       gates put a pole near 12 MHz. A first loop-gain script had the current
+       loop gain's sign reversed and read about 90 degrees, which the two-pole
+       test then caught.
+     - high
+     - A 40 uA error amplifier and a CMFB fraction of 0.15.
+     - The cmloop bench at 27 combinations and
+       ``test_tian_loop_gain_matches_a_two_pole_loop``.
+   * - Z4
+     - res_xhigh_po as the sense resistor lets ngspice's operating point end
+       with the midpoint or the outputs tens of volts outside the rails at a
+       few combinations, which moves with the midpoint clamps and the
+       stepping options and never occurs with plain resistors.
+     - medium
+     - The project's benches print the operating point first and rerun with
+       another stepping strategy until it is the OTA's own.
+     - ``test_false_operating_points_are_told_apart`` and the strategies
+       that each bench used, kept in ``build/ota_runs/results.json``. The
+       signoff benches of the schematic issue must handle it too.
 
 Temperature coefficient of res_xhigh_po
 ---------------------------------------

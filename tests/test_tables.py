@@ -249,7 +249,7 @@ def test_refuses_vds_outside(tables):
 
 
 def test_refuses_vsb_outside(tables):
-    refused(lambda: tables.point("n", LENGTH, TT, 0.7, 0.3, 0.5), "VSB 0.5", "0 to 0.45 V")
+    refused(lambda: tables.point("n", LENGTH, TT, 0.7, 0.3, 0.95), "VSB 0.95", "0 to 0.9 V")
 
 
 @pytest.mark.parametrize("volts", [1.3, -0.1])

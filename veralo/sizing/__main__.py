@@ -65,7 +65,7 @@ def predict(args):
     sizes = dz.read(args.sizes)
     results = pr.predict_all(sizes, load_tables(args.tables))
     columns = ("gm1_ms", "cout_ff", "rout_kohm", "gain_db", "gbw_mhz", "noise_nv", "noise_ap_pct", "swing_vpp",
-               "idd_ma", "tail_v", "vref3_v", "vsd7_v")
+               "idd_ma", "tail_v", "vref3_v", "vsd7_v", "rs_cs_ns", "cmid_ratio")
     print("combination      " + " ".join(f"{column:>12s}" for column in columns))
     for name, figures in results.items():
         print(f"{name:16s} " + " ".join(f"{figures[column]:12.4g}" for column in columns))
@@ -107,6 +107,17 @@ def cut(args):
     return 0
 
 
+def doc(args):
+    from veralo.sizing import predict as pr
+    from veralo.sizing import report
+    sizes = dz.read(args.sizes)
+    predictions = pr.predict_all(sizes, load_tables(args.tables))
+    report.write(Path(args.runs) / "results.json", predictions, Path(args.cut) / "results.json",
+                 Path(args.mismatch) / "results.json", args.out, args.run_name, args.sizes)
+    print(f"wrote {args.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m veralo.sizing", description="size the OTA and check it")
     parser.add_argument("--tables", default="build/gmid", help="gm/ID table folder")
@@ -127,10 +138,16 @@ def main(argv=None):
         study.add_argument("--out", default=out)
         study.add_argument("--models", default="build/models")
         study.add_argument("--jobs", type=int, default=4)
+    writer = commands.add_parser("doc", help="write the results tables from the runs")
+    writer.add_argument("--runs", default="build/ota_runs")
+    writer.add_argument("--cut", default="build/ota_cut")
+    writer.add_argument("--mismatch", default="build/ota_mismatch")
+    writer.add_argument("--out", default="doc/ota_results.rst")
+    writer.add_argument("--run-name", required=True, help="the run that made the figures, named in the file")
     args = parser.parse_args(argv)
     try:
         return {"write": write, "check": check, "predict": predict, "run": run, "mismatch": mismatch,
-                "cut": cut}[args.command](args)
+                "cut": cut, "doc": doc}[args.command](args)
     except (dz.SizingError, BenchError) as error:
         print(f"FAIL {error}", file=sys.stderr)
         return 1

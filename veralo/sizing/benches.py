@@ -138,6 +138,18 @@ def ac_deck(sizes, combination, models, strategy, vcm, devices=()):
     return "\n".join(lines)
 
 
+def gain_deck(sizes, combination, models, strategy, vcm, body=None):
+    """DC gain at 1 kHz and the M3 gate voltage only; body replaces the OTA subcircuit (a patched copy)."""
+    lines = header(sizes, combination, models, strategy, vcm, "OTA DC gain and M3 gate")
+    if body is not None:
+        original = netlist.subckt(sizes, resistor=netlist.CORRECTED_RESISTOR)
+        lines = [body if line == original else line for line in lines]
+    lines += servo() + [".control", "set num_threads=1"] + checks() + [
+        "let m3_gate = v(xota.g3p)", "print m3_gate", "ac lin 1 1k 1k", "let gain_db = db(v(outp) - v(outn))",
+        "print gain_db", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def device_report(devices):
     lines = []
     for device in devices:
@@ -224,7 +236,7 @@ def tian(driver, load, source):
             "alterparam vinj=0", "alterparam iinj=1", "reset", "ac dec 40 1k 10G",
             # voltage and current loop gains of Middlebrook, combined as Tian does
             f"let tv = -ac1.v({driver})/ac1.v({load})",
-            f"let ti = -ac2.i({source})/(1 - ac2.i({source}))",
+            f"let ti = ac2.i({source})/(1 - ac2.i({source}))",
             "let loop = (tv*ti - 1)/(tv + ti + 2)",
             "let loop_db = db(loop)", "let loop_deg = 180/pi*cph(loop)",
             "meas ac loop_ugf_hz when loop_db=0", "meas ac loop_phase find loop_deg when loop_db=0",
@@ -272,15 +284,16 @@ def point_sane(record, vcm):
     return abs(vmid - vcm) < 0.15 and 0.2e-3 < idd < 0.8e-3
 
 
-def swing_figures(points, least_db=SWING_GAIN_DB, edge=SWING_EDGE_V):
+def swing_figures(points, least_db=SWING_GAIN_DB, edge=SWING_EDGE_V, unsolved=()):
     """swing_vpp: twice the widest symmetric output range around zero over which every step keeps the gain;
-    gain_edge_db: the lower of the gains at +edge and -edge. Points are (differential output V, gain dB)."""
+    gain_edge_db: the lower of the gains at +edge and -edge. Points are (differential output V, gain dB).
+    Each unsolved target stands in the sweep as a point without the gain, so the range ends before it."""
     if len(points) < 3:
         raise BenchError(f"the swing sweep has {len(points)} points, too few to judge")
     for out, gain in points:
         if not (math.isfinite(out) and math.isfinite(gain)):
             raise BenchError(f"the swing sweep holds a point that is not a number: {out}, {gain}")
-    ordered = sorted(points)
+    ordered = sorted(list(points) + [(target, -math.inf) for target in unsolved])
     center = min(range(len(ordered)), key=lambda index: abs(ordered[index][0]))
     if abs(ordered[center][0]) > SWING_STEP_V or ordered[center][1] < least_db:
         return {"swing_vpp": 0.0, "gain_edge_db": edge_gain(ordered, edge)}

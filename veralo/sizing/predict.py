@@ -10,6 +10,8 @@ from veralo.sizing.benches import COMBINATIONS, LOAD_F, WIRING_F
 from veralo.sizing.tables import TableError
 
 BOLTZMANN = 1.380649e-23
+# res_xhigh_po's parasitic to the substrate, half at each end of a segment (kit's cap_p2ps, crpf_precision)
+P2PS_F_PER_UM2 = 1.06e-16
 KELVIN = 273.15
 LOWEST_VDS = 0.05
 
@@ -161,19 +163,27 @@ def combination_figures(sizes, tables, card, combination):
     low, high = vref3 + m3.vdsat, s5 - m5.vdsat
     swing = 4 * min(vcm - low, high - vcm)
 
+    # sense network: its time constant and the overshoot that the midpoint's own capacitance leaves
+    sense_r = device_sense(sizes, card, corner)
+    error_input = bias(tables, device("MEA"), corner, device("MEA").current_ua * 1e-6, 0.5, 0.2)
+    clamp = junction(tables, device("MCLM"), corner, vcm)
+    resistor = next(item for item in sizes.resistors if item.name == "RSP")
+    end_cap = 2 * 0.5 * P2PS_F_PER_UM2 * (resistor.width_um - 0.056) * (resistor.length_um + 2.08)
+    midpoint = error_input.cgg + clamp + end_cap
     idd = dz.budget(sizes)
     return {"combination": combination.name, "gm1_ms": m1.gm * 1e3, "pole_mhz": pole / 1e6, "rout_kohm": rout / 1e3,
             "cout_ff": (own + WIRING_F) * 1e15, "gain_db": gain_db, "gbw_mhz": gbw_mhz, "noise_nv": noise_nv,
             "noise_ap_pct": 100 * ap_noise * m7.gds ** 2 / side, "swing_vpp": swing, "idd_ma": idd * 1e3,
             "tail_v": tail, "vref3_v": vref3, "vsd7_v": vsd7, "an_gain_db": 20 * math.log10(an_gain),
             "ap_gain_db": 20 * math.log10(ap_gain), "sense_mohm": sense / 1e6,
+            "rs_cs_ns": sense_r * sense_cap * 1e9, "cmid_ratio": midpoint / (2 * sense_cap),
             "margins": {point.name: point.margin for point in (m1, m3, m5, m7)}}
 
 
 def crossing(single_pole, pole):
     """Unity-gain frequency of an integrator of unity gain at single_pole with one more pole."""
-    squared = pole ** 2
-    return math.sqrt((-squared + math.sqrt(squared ** 2 + 4 * squared * single_pole ** 2)) / 2)
+    # the root of y^2 / pole^2 + y = single_pole^2 for y = f^2, in the form that does not cancel
+    return math.sqrt(2 * single_pole ** 2 / (1 + math.sqrt(1 + 4 * (single_pole / pole) ** 2)))
 
 
 def booster_noise(tables, corner, device, inputs, sources, mirrors, input_point, vdd):

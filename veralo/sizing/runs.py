@@ -15,8 +15,10 @@ TIMEOUT = 900
 VCM = 0.78
 
 
-def ngspice(deck, folder):
-    """Run one deck in its own folder with one thread; returns stdout and the name = value figures."""
+def ngspice(deck, folder, strict=True):
+    """Run one deck in its own folder with one thread; returns stdout and the name = value figures. Unless
+    strict, a deck whose analyses report errors still returns what it printed, with failed = 1 among the
+    figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
@@ -29,21 +31,29 @@ def ngspice(deck, folder):
         raise BenchError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I):
+    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I)
+    if failed and strict:
         raise BenchError(f"ngspice failed in {folder}:\n{text[-1500:]}")
     figures = {name.lower(): float(value)
                for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+(?:[eE][-+]?\d+)?)\s*$",
                                               result.stdout, re.M)}
+    if failed:
+        figures["failed"] = 1.0
     return result.stdout, figures
 
 
-def robust(make, folder, cm=True):
-    """Run a deck with each operating-point strategy until its operating point is the OTA's own."""
+def robust(make, folder, cm=True, agree=None):
+    """Run a deck with each operating-point strategy until its operating point is the OTA's own. agree, when
+    given, must also hold on the figures: a transient recomputes its own starting point, which can be false
+    where the op before it was true."""
     tried = []
     for strategy in STRATEGIES:
         where = Path(folder) / strategy.replace(" ", "_").replace("=", "")
-        text, figures = ngspice(make(strategy), where)
-        if benches.sane(figures, VCM, cm):
+        text, figures = ngspice(make(strategy), where, strict=False)
+        if benches.sane(figures, VCM, cm) and (agree is None or agree(figures)):
+            # a true operating point whose analysis still failed is a real failure
+            if figures.get("failed"):
+                raise BenchError(f"ngspice failed in {where} at a true operating point; see {where / 'run.log'}")
             return text, figures, strategy, where
         tried.append(strategy)
     raise BenchError(f"no operating-point strategy ({', '.join(tried)}) found the OTA's own point in {folder}")
@@ -61,9 +71,9 @@ def run_combination(sizes, combination, models, root, devices=()):
     folder = Path(root) / combination.name
     result = {"combination": combination.name, "strategies": {}}
 
-    def bench(name, make, cm=True):
+    def bench(name, make, cm=True, agree=None):
         text, figures, strategy, where = robust(
-            lambda strategy: make(sizes, combination, models, strategy, VCM), folder / name, cm)
+            lambda strategy: make(sizes, combination, models, strategy, VCM), folder / name, cm, agree)
         result["strategies"][name] = strategy
         return text, figures, where
 
@@ -80,11 +90,13 @@ def run_combination(sizes, combination, models, root, devices=()):
     _, figures, _ = bench("cmloop", benches.cmloop_deck)
     result["cmloop"] = need(figures, ("pm_deg", "loop_ugf_hz", "loop_dc_db"), f"cmloop at {combination.label}")
 
-    points, strategies = swing(sizes, combination, models, folder / "swing")
-    result["swing"] = benches.swing_figures(points)
+    points, strategies, unsolved = swing(sizes, combination, models, folder / "swing")
+    result["swing"] = benches.swing_figures(points, unsolved=unsolved)
+    result["swing"]["unsolved_targets"] = unsolved
     result["strategies"]["swing"] = strategies
 
-    _, figures, where = bench("cmstep", benches.cmstep_deck)
+    _, figures, where = bench("cmstep", benches.cmstep_deck,
+                              agree=lambda found: abs(found.get("cm_start", 99) - found["check_cm"]) < 5e-3)
     final = final_common_mode(sizes, combination, models, folder / "cmstep_final")
     times, values = benches.read_wrdata(where / "cmstep.txt")
     start = need(figures, ("cm_start",), f"cmstep at {combination.label}")["cm_start"]
@@ -100,12 +112,13 @@ def run_combination(sizes, combination, models, root, devices=()):
 
 
 def swing(sizes, combination, models, folder):
-    """The swing sweep, with every point whose operating point is false run again by the next strategy."""
+    """The swing sweep, with every point whose operating point is false run again by the next strategy. A target
+    that no strategy solves is left out, which swing_figures counts as a point without the gain."""
     left = benches.swing_targets()
     kept, used = {}, []
     for strategy in STRATEGIES:
         text, _ = ngspice(benches.swing_deck(sizes, combination, models, strategy, VCM, left),
-                          Path(folder) / strategy.replace(" ", "_").replace("=", ""))
+                          Path(folder) / strategy.replace(" ", "_").replace("=", ""), strict=False)
         records = benches.swing_records(text)
         for target in list(left):
             if target in records and benches.point_sane(records[target], VCM):
@@ -113,8 +126,9 @@ def swing(sizes, combination, models, folder):
                 left.remove(target)
         used.append(strategy)
         if not left:
-            return [(kept[target][0], kept[target][1]) for target in sorted(kept)], used
-    raise BenchError(f"swing targets {left} found no true operating point in {folder}")
+            break
+    points = [(kept[target][0], kept[target][1]) for target in sorted(kept)]
+    return points, used, left
 
 
 def final_common_mode(sizes, combination, models, folder):
@@ -123,8 +137,9 @@ def final_common_mode(sizes, combination, models, folder):
         return benches.ac_deck(sizes, combination, models, strategy, VCM).replace(
             f"Vcm vcm 0 {VCM:g}", f"Vcm vcm 0 {VCM + benches.CMSTEP_V:g}")
     for strategy in STRATEGIES:
-        _, figures = ngspice(make(strategy), Path(folder) / strategy.replace(" ", "_").replace("=", ""))
-        if benches.sane(figures, VCM + benches.CMSTEP_V):
+        _, figures = ngspice(make(strategy), Path(folder) / strategy.replace(" ", "_").replace("=", ""),
+                             strict=False)
+        if benches.sane(figures, VCM + benches.CMSTEP_V) and not figures.get("failed"):
             return figures["check_cm"]
     raise BenchError(f"no operating point found at vcm + {benches.CMSTEP_V:g} V in {folder}")
 
@@ -173,11 +188,19 @@ def mismatch_sample(sizes, combination, models, folder, seed, devices):
         return text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1").replace(
             ".option rshunt=1e12", f".option seed={seed}\n.option rshunt=1e12", 1)
     _, figures, strategy, _ = robust(make, folder)
-    table = benches.operating_points(figures, devices)
+    least, current = least_branch(benches.operating_points(figures, devices))
+    return {"seed": seed, "gain_db": figures["gain_db"], "least_branch": least, "least_ua": current * 1e6,
+            "strategy": strategy}
+
+
+def least_branch(table):
+    """The booster device with the least current, and that current (A)."""
+    missing = [name for name in BOOSTER_DEVICES if name not in table]
+    if missing:
+        raise BenchError(f"the operating point lacks the booster devices {', '.join(missing)}")
     currents = {name: abs(table[name]["id"]) for name in BOOSTER_DEVICES}
     least = min(currents, key=currents.get)
-    return {"seed": seed, "gain_db": figures["gain_db"], "least_branch": least,
-            "least_ua": currents[least] * 1e6, "strategy": strategy}
+    return least, currents[least]
 
 
 # every device that carries a booster branch's current
@@ -233,16 +256,16 @@ def cut_booster_bias(text):
 
 
 def cut_combination(sizes, combination, models, folder):
-    """Gain and M3 gate voltage with the cut, at the first strategy whose point is a real one (no rail-far
-    solver point); the common mode need not hold, because the cut may take it away."""
-    body = benches.netlist.subckt(sizes, resistor=benches.netlist.CORRECTED_RESISTOR)
+    """Gain and M3 gate voltage with the cut, at the first strategy whose point is not a rail-far solver point;
+    the common mode need not hold, because the cut may take it away."""
+    body = cut_booster_bias(benches.netlist.subckt(sizes, resistor=benches.netlist.CORRECTED_RESISTOR))
     for strategy in STRATEGIES:
-        text = benches.ac_deck(sizes, combination, models, strategy, VCM).replace(body, cut_booster_bias(body))
-        text = text.replace("print check_vmid check_idd check_cm",
-                            "let m3_gate = v(xota.g3p)\nprint check_vmid check_idd check_cm m3_gate")
-        _, figures = ngspice(text, Path(folder) / strategy.replace(" ", "_").replace("=", ""))
-        if abs(figures.get("check_vmid", 99)) < 2 and 0 < figures.get("check_idd", -1) < 0.8e-3:
-            return {"gain_db": figures["gain_db"], "m3_gate_v": figures["m3_gate"], "strategy": strategy}
+        text = benches.gain_deck(sizes, combination, models, strategy, VCM, body)
+        _, figures = ngspice(text, Path(folder) / strategy.replace(" ", "_").replace("=", ""), strict=False)
+        if abs(figures.get("check_vmid", 99)) < 2 and 0 < figures.get("check_idd", -1) < 0.8e-3 \
+                and not figures.get("failed"):
+            return {"gain_db": figures["gain_db"], "m3_gate_v": figures["m3_gate"], "strategy": strategy,
+                    "idd_ma": figures["check_idd"] * 1e3}
     raise BenchError(f"no operating point found with the cut in {folder}")
 
 
