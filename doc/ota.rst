@@ -68,7 +68,7 @@ with every device, finger plan and current, are in ``doc/ota_results.rst``
      - 400 uA at gm/ID 19 (L 0.5 um). The reference branch takes the 10 uA
        from ``iref`` through M1R, a 1/20 copy of M1 with its gate on vcm, into
        M0R, a 1/40 copy of M0 in the same finger width. M0R therefore sits at
-       the tail's own VDS.
+       the tail's own VDS. The other NMOS sinks copy M0R.
    * - NMOS cascodes
      - M3, M4
      - gm/ID 16.1 at tt, L 0.35 um, gates held by 0.8 pF each (C3P, C3N)
@@ -97,13 +97,15 @@ with every device, finger plan and current, are in ``doc/ota_results.rst``
        it sits a few hundred millivolts above the tail and follows it
    * - Ap boosters
      - MBT, MBA, MBB, MBSA, MBSB, MBCA, MBCB, MBMA, MBMB (each side)
-     - NMOS pair on 8 uA, folded into PMOS cascodes over an NMOS mirror, with
-       6.5 uA fold sources so each output branch carries 2.5 uA
+     - NMOS pair on 12 uA, folded into PMOS cascodes over an NMOS mirror, with
+       9 uA fold sources so each output branch carries 3 uA. The tail and the
+       fold sources are widened or narrowed from the tables for their own VDS
+       against the mirror's reference.
    * - Ap reference
      - MRA, MRAS, MRB, MRBS, MPCD, MPCS
-     - vrefp is vdd less the VSG of a dense PMOS diode plus the VSG of a
-       sparse follower, which sets VSD of the loads; a PMOS diode biases the
-       Ap cascodes
+     - vrefp is vdd less the VSG of a PMOS diode (10/2 um at 2 uA) plus the VSG
+       of a sparse follower (20/0.5 um), which sets VSD of the loads. A PMOS
+       diode biases the Ap cascodes.
    * - CMFB
      - RSP, RSN, CSP, CSN, MET, MEA, MEB, MEDA, MEDB
      - 3.5 Mohm of res_xhigh_po and 40 fF of MIM on each side, an NMOS pair on
@@ -126,8 +128,9 @@ design where one does not (W2). The mismatch study below runs the booster
 branches at ss, 125 °C, 1.26 V and at tt. A first version with 1 uA Ap output
 branches failed it: in 5 of 40 samples at tt and 2 of 40 at ss and 125 °C the
 Ap tail took all of its fold sources' current, an output branch cut off and the
-DC gain fell to 46.5 to 54.1 dB. The fold sources were raised to 6.5 uA and the
-An common-mode pair to 6 uA.
+DC gain fell to 46.5 to 54.1 dB. The output branches now carry 3 uA, the tail
+and fold sources are sized for their own VDS, and the An common-mode pair runs
+on 6 uA.
 
 The reference current goes straight into the tail's reference branch, so no
 shift current returns through it (W3), and the supply bench draws the 10 uA
@@ -149,7 +152,86 @@ Every figure in this section comes from the runs of ``make ota-runs`` of
 2026-12-20 on the committed sizes, which ``doc/ota_results.rst`` tables in
 full, and from ``python -m veralo.sizing predict`` on the same sizes.
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst of 27
+     - Where
+     - Specification
+     - Design target
+   * - DC gain
+     - 72.8 dB
+     - ff, 125 °C, 1.26 V
+     - 60 dB or more
+     - 66 dB
+   * - GBW into 1 pF per side
+     - 426.7 MHz
+     - ss, 125 °C, 1.26 V
+     - 375 MHz or more
+     -
+   * - GBW with 25 fF more per output
+     - 418.3 MHz
+     - ss, 125 °C, 1.26 V
+     -
+     - 400 MHz
+   * - Phase margin
+     - 60.2 degrees
+     - ss, -40 °C, 1.54 V
+     - 55 degrees or more
+     - 60 degrees
+   * - Common-mode loop phase margin
+     - 59.8 degrees
+     - ff, 125 °C, 1.54 V
+     - 45 degrees or more
+     - 50 degrees
+   * - Input noise at 5 MHz
+     - 6.39 nV/rtHz
+     - ss, 125 °C, 1.26 V
+     - 8 nV/rtHz or less
+     - 7 nV/rtHz
+   * - Supply current, reference included
+     - 0.527 mA
+     - ff, 125 °C, 1.54 V
+     - 0.6 mA or less
+     - 0.57 mA
+   * - Swing with the gain at 54 dB or more
+     - 0.65 Vpp
+     - ff, -40 °C, 1.26 V
+     - 0.6 Vpp or more
+     -
+   * - Lower gain at +-0.3 V
+     - 66.5 dB
+     - ff, 125 °C, 1.26 V
+     - 54 dB or more
+     -
+
+Every design target is met. The swing sweep stops at +-0.5 V, so 1.0 Vpp
+means the whole sweep. At ff, -40 °C and 1.26 V one target of the sweep
+(-0.35 V) found no true operating point with any strategy, and the swing
+there is counted only to -0.325 V; every other combination gives 0.80 Vpp or
+more.
+
+The common-mode loop crosses at 14.9 to 21.1 MHz. After a 50 mV step of vcm
+the output common mode overshoots by at most 30.4 mV (ff, 125 °C, 1.4 V) and
+settles to 0.5 mV of its DC value within 766 ns (ss, -40 °C, 1.26 V). Every
+start-up from zero settled, within 20 us, at the OTA's own point.
+
+With the current into the An booster's own PMOS bias diode cut (the net of
+booster_bias_open), the gain falls to 14.2 dB or less at every combination and
+the M3 gates fall, to between 0 V and 0.73 V.
+
+Over 40 mismatch samples at ss, 125 °C, 1.26 V the least booster branch
+carries 1.164 uA (MASP) and the DC gain lies between 74.1 and 77.0 dB. At tt,
+27 °C, 1.4 V the least branch carries 1.141 uA (MCA2) and the gain lies
+between 79.2 and 82.5 dB. The samples use the kit's mismatch parameters at the
+fixed seeds 2412 to 2451.
+
+The sizing's own prediction, from the tables alone, gives 73.4 dB of gain,
+459 MHz of GBW, 6.57 nV/rtHz and 0.527 mA at the worst combinations. At tt,
+27 °C and 1.4 V it gives 81.40 dB, 581 MHz and 4.83 nV/rtHz against 81.43 dB,
+547 MHz and 4.42 nV/rtHz simulated (``tests/test_sizing.py``). GBW is
+predicted about 6 % high because the boosters' own poles are left out.
 
 Predictions
 -----------
@@ -201,8 +283,17 @@ figures are given only to explain the choices.
    * - Ap output branches of 1 uA
      - 7 of 80 mismatch samples cut an output branch off, with DC gain down
        to 46.5 dB
-     - 2.5 uA output branches and a 6 uA An common-mode pair: every sample
-       above 1 uA
+     - 2.5 uA output branches and a 6 uA An common-mode pair: no branch cut
+       off, least 0.94 uA
+   * - Ap output branches of 2.5 uA on an 8 uA tail
+     - 7.13 nV/rtHz at ss, 125 °C and 1.26 V, over the design's own 7, because
+       the fold sources and mirror now carried more current against the pair
+     - a 12 uA tail with 3 uA output branches: 6.39 nV/rtHz there
+   * - Ap reference diode of 1/0.5 um, then 5/2 um
+     - the narrow diode read 30 mV off the tables, and 5/2 um raised VSD of
+       the loads to 0.29 V at ff and 125 °C, where the swing fell to 0.599 Vpp
+       at 1.26 V
+     - 10/2 um, two whole table fingers: 0.798 Vpp there
    * - M3 of 20 fingers, 0.5 pF on each M3 gate
      - 58.6 degrees at ss, -40 °C, 1.54 V and 413.4 MHz at ss, 125 °C,
        1.26 V

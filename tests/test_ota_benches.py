@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import subprocess
 
 import numpy as np
 import pytest

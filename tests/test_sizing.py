@@ -221,3 +221,12 @@ def test_predicted_noise_within_fifteen_percent(typical_run, typical_prediction)
     simulated, predicted = typical_run[1]["vn_nv"], typical_prediction["noise_nv"]
     print(f"noise predicted {predicted:.2f} nV/rtHz, simulated {simulated:.2f} nV/rtHz")
     assert predicted == pytest.approx(simulated, rel=0.15)
+
+
+def test_garbled_tables_are_refused(tmp_path):
+    folder = tmp_path / "gmid"
+    folder.mkdir()
+    (folder / "index.json").write_text("{garbled")
+    print("sizing from a table folder whose index is not JSON")
+    with pytest.raises(dz.SizingError, match="gm/ID tables"):
+        command.load_tables(folder)

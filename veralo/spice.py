@@ -65,25 +65,37 @@ def header(corner, kit="sky130A"):
 
 def run(deck, folder=None, timeout=300):
     """Run a deck in batch with one thread; return the figures it prints as name = value."""
+    return run_text(deck, folder, timeout)[1]
+
+
+def run_text(deck, folder=None, timeout=300, strict=True):
+    """Run a deck in batch with one thread; return its stdout and its name = value figures. In a given folder
+    the deck stays as run.sp and its output as run.log. Unless strict, a deck whose analyses report errors
+    still returns what it printed, with failed = 1 among the figures."""
     with tempfile.TemporaryDirectory() as scratch:
         where = Path(folder or scratch)
         where.mkdir(parents=True, exist_ok=True)
         path = where / "run.sp"
         path.write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+            result = subprocess.run(["ngspice", "-b", str(path.name)], capture_output=True, text=True,
                                     timeout=timeout, cwd=where)
         except FileNotFoundError:
             raise SpiceError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice ran past {timeout} s on {path}") from None
-    text = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I):
+        text = result.stdout + result.stderr
+        if folder:
+            (where / "run.log").write_text(text)
+    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I)
+    if failed and strict:
         raise SpiceError(f"ngspice failed on {path}:\n{text[-3000:]}")
     figures = {}
     for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout, re.M):
         figures[name.lower()] = float(value)
-    return figures
+    if failed:
+        figures["failed"] = 1.0
+    return result.stdout, figures
 
 
 def need(figures, names, what):

@@ -69,7 +69,18 @@ def predict(args):
     print("combination      " + " ".join(f"{column:>12s}" for column in columns))
     for name, figures in results.items():
         print(f"{name:16s} " + " ".join(f"{figures[column]:12.4g}" for column in columns))
-    for figure, lowest in (("gbw_mhz", True), ("gain_db", True), ("noise_nv", False), ("swing_vpp", True)):
+    print("branch currents, uA")
+    names = list(next(iter(results.values()))["branches_ua"])
+    print("combination      " + " ".join(f"{name:>7s}" for name in names))
+    for name, figures in results.items():
+        print(f"{name:16s} " + " ".join(f"{figures['branches_ua'][branch]:7.2f}" for branch in names))
+    print("saturation margins, V")
+    margins = list(next(iter(results.values()))["margins"])
+    print("combination      " + " ".join(f"{name:>7s}" for name in margins))
+    for name, figures in results.items():
+        print(f"{name:16s} " + " ".join(f"{figures['margins'][device]:+7.3f}" for device in margins))
+    for figure, lowest in (("gbw_mhz", True), ("gain_db", True), ("noise_nv", False), ("swing_vpp", True),
+                           ("idd_ma", False)):
         where, value = pr.worst(results, figure, lowest)
         print(f"worst {figure}: {value:.4g} at {where}")
     return 0

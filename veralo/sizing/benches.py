@@ -15,8 +15,6 @@ NOISE_HZ = 5e6
 SWING_STEP_V = 0.025
 SWING_EDGE_V = 0.3
 SWING_GAIN_DB = 54.0
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 
 # Operating-point strategies, tried in order. The sense midpoint reaches the outputs only through res_xhigh_po,
 # whose voltage-dependent body lets ngspice's gmin stepping land on points with the outputs tens of volts
@@ -66,8 +64,13 @@ def nodeset(vdd, vcm):
     return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in near.items())
 
 
-def header(sizes, combination, models, strategy, vcm, title):
-    """Title, models, the OTA, supplies and the 1 pF loads; models is the folder of the corrected resistor."""
+def full_nodeset(nodes):
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items()))
+
+
+def header(sizes, combination, models, strategy, vcm, title, nodes=None):
+    """Title, models, the OTA, supplies and the 1 pF loads; models is the folder of the corrected resistor.
+    nodes, when given, holds every OTA net's voltage from a settled start-up, and becomes the nodeset."""
     corrected = Path(models) / f"{netlist.CORRECTED_RESISTOR}.spice"
     if not corrected.is_file():
         raise BenchError(f"{corrected} is missing; make models writes it")
@@ -75,7 +78,7 @@ def header(sizes, combination, models, strategy, vcm, title):
         f".include {corrected.resolve()}",
         f".option rshunt=1e12 {strategy}",
         netlist.subckt(sizes, resistor=netlist.CORRECTED_RESISTOR),
-        nodeset(combination.vdd, vcm),
+        nodeset(combination.vdd, vcm) if nodes is None else full_nodeset(nodes),
         f"Vdd vdd 0 {combination.vdd:g}", "Vss vss 0 0", f"Vcm vcm 0 {vcm:g}",
         # the reference is drawn from vdd, so the supply current counts it
         "Iref vdd iref 10u",
@@ -83,10 +86,15 @@ def header(sizes, combination, models, strategy, vcm, title):
         f"Cloadp outp 0 {LOAD_F:g}", f"Cloadn outn 0 {LOAD_F:g}"]
 
 
-def servo(noise=False, target=False):
+def servo(noise=False, target=False, proportional=False):
     """A slow differential servo that only the bench holds: it sets the inputs so the outputs balance at DC and
-    opens above a fraction of a hertz; its drive is limited to 25 mV so an odd solver step can't rail the inputs."""
+    opens above a fraction of a hertz; its drive is limited to 25 mV so an odd solver step can't rail the inputs.
+    A transient takes the proportional form instead, half the output difference back to the inputs, because
+    the slow servo is frozen over a few microseconds and the open loop would drift to a rail."""
     lines = ["Esense xd 0 outp outn 1"]
+    if proportional:
+        return lines + ["Bp inp 0 v = v(vcm) - 0.025*tanh(v(xd)/0.05)",
+                        "Bn inn 0 v = v(vcm) + 0.025*tanh(v(xd)/0.05)"]
     if target:
         lines += ["Vtarget vt 0 0", "Bsense xe 0 v = v(xd) - v(vt)", "Rservo xe xs 1e6"]
     else:
@@ -119,8 +127,8 @@ def sane(figures, vcm, cm=True):
 
 # ac
 
-def ac_deck(sizes, combination, models, strategy, vcm, devices=()):
-    lines = header(sizes, combination, models, strategy, vcm, "OTA open-loop gain, GBW and phase margin")
+def ac_deck(sizes, combination, models, strategy, vcm, devices=(), nodes=None):
+    lines = header(sizes, combination, models, strategy, vcm, "OTA open-loop gain, GBW and phase margin", nodes)
     lines += servo() + [".control", "set num_threads=1"] + checks() + device_report(devices) + [
         "ac dec 40 1k 10G", "let vd = v(outp) - v(outn)",
         "meas ac gain_db find vdb(vd) at=1k",
@@ -138,9 +146,9 @@ def ac_deck(sizes, combination, models, strategy, vcm, devices=()):
     return "\n".join(lines)
 
 
-def gain_deck(sizes, combination, models, strategy, vcm, body=None):
+def gain_deck(sizes, combination, models, strategy, vcm, body=None, nodes=None):
     """DC gain at 1 kHz and the M3 gate voltage only; body replaces the OTA subcircuit (a patched copy)."""
-    lines = header(sizes, combination, models, strategy, vcm, "OTA DC gain and M3 gate")
+    lines = header(sizes, combination, models, strategy, vcm, "OTA DC gain and M3 gate", nodes)
     if body is not None:
         original = netlist.subckt(sizes, resistor=netlist.CORRECTED_RESISTOR)
         lines = [body if line == original else line for line in lines]
@@ -176,11 +184,11 @@ def operating_points(figures, devices):
 
 # noise
 
-def noise_deck(sizes, combination, models, strategy, vcm):
+def noise_deck(sizes, combination, models, strategy, vcm, nodes=None):
     """Differential input noise at 5 MHz. ngspice gives the body of res_xhigh_po no thermal noise, so each
     resistor's noise current is added by a noiseless copy: a plain resistor of the same value whose noise
     voltage drives a transconductance of 1/R across the real one."""
-    lines = header(sizes, combination, models, strategy, vcm, "OTA input-referred noise at 5 MHz")
+    lines = header(sizes, combination, models, strategy, vcm, "OTA input-referred noise at 5 MHz", nodes)
     lines += servo(noise=True)
     card = resistor_card()
     for item in sizes.resistors:
@@ -203,10 +211,10 @@ def resistor_card():
 
 # common-mode loop
 
-def cmloop_deck(sizes, combination, models, strategy, vcm):
+def cmloop_deck(sizes, combination, models, strategy, vcm, nodes=None):
     """Common-mode loop gain by Tian's method: a voltage and a current injection between the CMFB diode
     (vcmfa, low impedance) and the load gates it drives (vcmfb)."""
-    text = "\n".join(header(sizes, combination, models, strategy, vcm, "OTA common-mode loop phase margin"))
+    text = "\n".join(header(sizes, combination, models, strategy, vcm, "OTA common-mode loop phase margin", nodes))
     body = netlist.subckt(sizes, resistor=netlist.CORRECTED_RESISTOR)
     broken = inject(body)
     lines = [text.replace(body, broken)] + servo() + [
@@ -250,10 +258,10 @@ def swing_targets():
     return [round(-0.5 + SWING_STEP_V * step, 6) for step in range(steps + 1)]
 
 
-def swing_deck(sizes, combination, models, strategy, vcm, targets=None):
+def swing_deck(sizes, combination, models, strategy, vcm, targets=None, nodes=None):
     """Each target differential output, held by the servo, with the incremental gain at 1 kHz. Each point
     prints its own operating-point checks, so a false solver point can be run again."""
-    lines = header(sizes, combination, models, strategy, vcm, "OTA incremental gain against differential output")
+    lines = header(sizes, combination, models, strategy, vcm, "OTA incremental gain against differential output", nodes)
     lines += servo(target=True) + [".control", "set num_threads=1"]
     for target in targets if targets is not None else swing_targets():
         lines += [f"alter Vtarget dc = {target:g}", "op",
@@ -318,12 +326,12 @@ def edge_gain(ordered, edge):
 
 # common-mode step and start-up
 
-def cmstep_deck(sizes, combination, models, strategy, vcm):
+def cmstep_deck(sizes, combination, models, strategy, vcm, nodes=None):
     """A 50 mV step of vcm at 0.2 us, run to 2.5 us, with the output common mode recorded."""
-    lines = header(sizes, combination, models, strategy, vcm, "OTA output common mode after a step of vcm")
+    lines = header(sizes, combination, models, strategy, vcm, "OTA output common mode after a step of vcm", nodes)
     lines = [line if not line.startswith("Vcm ") else
              f"Vcm vcm 0 dc {vcm:g} pulse({vcm:g} {vcm + CMSTEP_V:g} 0.2u 1n 1n 10 20)" for line in lines]
-    lines += servo() + [".control", "set num_threads=1"] + checks() + [
+    lines += servo(proportional=True) + [".control", "set num_threads=1"] + checks() + [
         "tran 1n 2.5u", "let outcm = (v(outp) + v(outn))/2",
         "meas tran cm_start find outcm at=0.19u", "meas tran cm_end find outcm at=2.5u",
         "meas tran cm_peak max outcm from=0.2u to=2.5u",
@@ -339,12 +347,26 @@ def startup_deck(sizes, combination, models, strategy, vcm):
                "Iref ": "Iref vdd iref pwl(0 0 1u 10u)"}
     lines = [next((text for head, text in replace.items() if line.startswith(head)), line) for line in lines]
     lines = [line for line in lines if not line.startswith(".nodeset")]
-    lines += servo() + [".control", "set num_threads=1", "tran 2n 20u uic",
+    lines += servo(proportional=True) + [".control", "set num_threads=1", "tran 2n 20u uic",
                         "let outcm = (v(outp) + v(outn))/2", "let supply = -i(Vdd)",
                         "meas tran start_cm find outcm at=20u", "meas tran start_idd find supply at=20u",
-                        "let outdiff = v(outp) - v(outn)", "meas tran start_diff find outdiff at=20u",
-                        "print start_cm start_idd start_diff", ".endc", ".end", ""]
+                        "let outdiff = v(outp) - v(outn)", "meas tran start_diff find outdiff at=20u"]
+    # every net's settled voltage, which the operating-point benches take as their nodeset
+    lines += [f"meas tran node_{net} find v(xota.{net}) at=20u" for net in netlist.nets(sizes)]
+    lines += ["meas tran node_outp find v(outp) at=20u", "meas tran node_outn find v(outn) at=20u",
+              "print start_cm start_idd start_diff", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def settled_nodes(figures, sizes):
+    """The nodeset of a settled start-up: every OTA net as xota.NET, and the outputs."""
+    nodes = {}
+    for net in netlist.nets(sizes) + ["outp", "outn"]:
+        value = figures.get(f"node_{net}")
+        if value is None:
+            raise BenchError(f"the start-up printed no settled voltage of {net}")
+        nodes[net if net in ("outp", "outn") else f"xota.{net}"] = value
+    return nodes
 
 
 def settle_time(times, values, final, start, band):

@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import asdict, dataclass, fields
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 from veralo import spice
@@ -279,7 +279,7 @@ def plan(tables, kit="sky130A"):
     sink("MXS", "vref3", shift_current, "M3 source reference sink")
 
     # Ap boosters: NMOS pair folded into PMOS cascodes over an NMOS mirror
-    ap_tail, ap_out = 8e-6, 2.5e-6
+    ap_tail, ap_out = 12e-6, 3e-6
     wb = planner.width("MBA", "n", 0.5, ap_tail / 2, 24.1, TYPICAL, 0.5, 0.6)
     for side in "pn":
         sink(f"MBT{side}", f"nb{side}", ap_tail, "Ap tail", vds=0.6)
@@ -295,7 +295,7 @@ def plan(tables, kit="sky130A"):
     # Ap reference: vdd less the VSG of a dense diode plus the VSG of a sparse follower
     ap_reference = 2e-6
     sink("MRAS", "yr", ap_reference, "Ap reference sink")
-    add("MRA", "p", "yr", "yr", "vdd", 1.0, 0.5, ap_reference, "Ap reference diode")
+    add("MRA", "p", "yr", "yr", "vdd", 2 * FINGER_UM, 2.0, ap_reference, "Ap reference diode")
     add("MRB", "p", "vss", "yr", "vrefp", 20.0, 0.5, ap_reference, "Ap reference follower")
     source("MRBS", "vrefp", "vbp", ap_reference, "Ap reference source", density=8.0 / 1e-6)
 
@@ -409,7 +409,3 @@ def read(path):
     if not path.is_file():
         raise SizingError(f"sizes file {path} is missing")
     return loads(path.read_text(), path)
-
-
-def as_dict(sizes):
-    return {"design": sizes.design, "devices": [asdict(device) for device in sizes.devices]}

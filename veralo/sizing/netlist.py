@@ -43,8 +43,8 @@ def subckt(sizes, name="ota", resistor=KIT_RESISTOR):
     return "\n".join(lines)
 
 
-def nodes(sizes):
-    """Every net inside the OTA, ports excepted."""
+def nets(sizes):
+    """Every net inside the OTA, ports excepted, the resistor chains' inner nets included."""
     found = set()
     for device in sizes.devices:
         found.update((device.drain, device.gate, device.source))

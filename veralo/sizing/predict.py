@@ -3,7 +3,6 @@
 import math
 from dataclasses import dataclass
 
-from veralo import spice
 from veralo.sizing import design as dz
 from veralo.sizing import netlist
 from veralo.sizing.benches import COMBINATIONS, LOAD_F, WIRING_F
@@ -13,7 +12,6 @@ BOLTZMANN = 1.380649e-23
 # res_xhigh_po's parasitic to the substrate, half at each end of a segment (kit's cap_p2ps, crpf_precision)
 P2PS_F_PER_UM2 = 1.06e-16
 KELVIN = 273.15
-LOWEST_VDS = 0.05
 
 
 @dataclass
@@ -112,20 +110,35 @@ def combination_figures(sizes, tables, card, combination):
                      device("M7F").finger_um, device("M7F").length_um, branch * 1e6, "load")
     m7 = bias(tables, load, corner, branch, vsd7)
 
-    # booster gains at their own bias: input gm into the output source in parallel with the folded cascode
+    # booster gains at their own bias: input gm into the output source in parallel with the folded cascode,
+    # whose fold node sits at the cascode's gate bias less (or plus) its own VGS
     gate3 = vref3 + m3.vgs
+    kc_diode = device("MKCD")
+    vkc = bias(tables, kc_diode, corner, kc_diode.current_ua * 1e-6, 0.6).vgs
+    an_cascode = device("MKCP")
+    fold_n = 0.2
+    for _ in range(6):
+        point = bias(tables, an_cascode, corner, an_cascode.current_ua * 1e-6, gate3 - fold_n, fold_n)
+        fold_n = max(vkc - point.vgs, 0.05)
+    an_cascode = point
     an_in = bias(tables, device("MAP"), corner, device("MAP").current_ua * 1e-6, 0.5, 0.35)
     an_source = bias(tables, device("MASP"), corner, device("MASP").current_ua * 1e-6, vdd - gate3)
-    an_sink = bias(tables, device("MKP"), corner, device("MKP").current_ua * 1e-6, 0.2)
-    an_cascode = bias(tables, device("MKCP"), corner, device("MKCP").current_ua * 1e-6, gate3 - 0.2, 0.2)
+    an_sink = bias(tables, device("MKP"), corner, device("MKP").current_ua * 1e-6, fold_n)
     an_fold = (an_cascode.gm / an_cascode.gds + 1) / (an_sink.gds + an_in.gds)
     an_gain = an_in.gm / (an_source.gds + 1 / an_fold)
+
     gate5 = vdd - vsd7 - m5.vgs
+    pc_diode = device("MPCD")
+    vbpc = vdd - bias(tables, pc_diode, corner, pc_diode.current_ua * 1e-6, 0.6).vgs
+    ap_cascode = device("MBCAp")
+    source_vsd = 0.25
+    for _ in range(6):
+        point = bias(tables, ap_cascode, corner, ap_cascode.current_ua * 1e-6, vdd - source_vsd - gate5, source_vsd)
+        source_vsd = max(vdd - vbpc - point.vgs, 0.05)
+    ap_cascode = point
     ap_in = bias(tables, device("MBAp"), corner, device("MBAp").current_ua * 1e-6, 0.5, 0.6)
     ap_mirror = bias(tables, device("MBMAp"), corner, device("MBMAp").current_ua * 1e-6, gate5)
-    ap_source = bias(tables, device("MBSAp"), corner, device("MBSAp").current_ua * 1e-6, 0.25)
-    ap_cascode = bias(tables, device("MBCAp"), corner, device("MBCAp").current_ua * 1e-6, vdd - 0.25 - gate5,
-                      0.25)
+    ap_source = bias(tables, device("MBSAp"), corner, device("MBSAp").current_ua * 1e-6, source_vsd)
     ap_fold = (ap_cascode.gm / ap_cascode.gds + 1) / (ap_source.gds + ap_in.gds)
     ap_gain = ap_in.gm / (ap_mirror.gds + 1 / ap_fold)
 
@@ -170,14 +183,56 @@ def combination_figures(sizes, tables, card, combination):
     resistor = next(item for item in sizes.resistors if item.name == "RSP")
     end_cap = 2 * 0.5 * P2PS_F_PER_UM2 * (resistor.width_um - 0.056) * (resistor.length_um + 2.08)
     midpoint = error_input.cgg + clamp + end_cap
-    idd = dz.budget(sizes)
+    # branch currents: each mirror copy at its estimated VDS against its reference
+    iref_density = dz.IREF / device("M0R").width_um
+    sink_nodes = {"M0": tail, "MB1": vdd - bias_vgs(tables, device("MP0"), corner),
+                  "MAB": vdd - bias_vgs(tables, device("MAD"), corner), "MXS": vref3,
+                  "MBTp": vdd - vsd7 - ap_in.vgs, "MBTn": vdd - vsd7 - ap_in.vgs,
+                  "MRAS": vdd - ra.vgs, "MPCS": vbpc, "MET": vcm - bias(tables, device("MEA"), corner,
+                                                                           device("MEA").current_ua * 1e-6, 0.5,
+                                                                           0.2).vgs}
+    branches = {"M0R": dz.IREF}
+    for name, node in sink_nodes.items():
+        branches[name] = copy_current(tables, corner, "n", 0.5, iref_density, tail, max(node, 0.05),
+                                      device(name).width_um)
+    source_drops = {"MAT": vdd - (vref3 + an_in.vgs), "MASP": vdd - gate3, "MASN": vdd - gate3,
+                    "MCT": vdd - (vref3 + 0.5), "MKCB": vdd - vkc, "MBSAp": source_vsd, "MBSBp": source_vsd,
+                    "MBSAn": source_vsd, "MBSBn": source_vsd, "MRBS": vsd7}
+    for name, drop in source_drops.items():
+        part = device(name)
+        reference = device("MAD") if part.gate == "vbpa" else device("MP0")
+        density = reference.current_ua * 1e-6 / reference.width_um
+        vsg = bias_vgs(tables, reference, corner)
+        branches[name] = copy_current(tables, corner, "p", part.length_um, density, vsg, max(drop, 0.05),
+                                      part.width_um)
+    idd = sum(branches[name] for name in dz.SUPPLY_BRANCHES)
     return {"combination": combination.name, "gm1_ms": m1.gm * 1e3, "pole_mhz": pole / 1e6, "rout_kohm": rout / 1e3,
             "cout_ff": (own + WIRING_F) * 1e15, "gain_db": gain_db, "gbw_mhz": gbw_mhz, "noise_nv": noise_nv,
             "noise_ap_pct": 100 * ap_noise * m7.gds ** 2 / side, "swing_vpp": swing, "idd_ma": idd * 1e3,
+            "branches_ua": {name: current * 1e6 for name, current in branches.items()},
             "tail_v": tail, "vref3_v": vref3, "vsd7_v": vsd7, "an_gain_db": 20 * math.log10(an_gain),
             "ap_gain_db": 20 * math.log10(ap_gain), "sense_mohm": sense / 1e6,
             "rs_cs_ns": sense_r * sense_cap * 1e9, "cmid_ratio": midpoint / (2 * sense_cap),
-            "margins": {point.name: point.margin for point in (m1, m3, m5, m7)}}
+            "ap_fold_vsd_v": source_vsd, "an_fold_vds_v": fold_n,
+            "margins": {point.name: point.margin for point in (m1, m3, m5, m7, ap_source, an_sink)}}
+
+
+def bias_vgs(tables, device, corner):
+    """VGS of a diode-connected device at its design current."""
+    vgs = 0.5
+    for _ in range(20):
+        vgs = bias(tables, device, corner, device.current_ua * 1e-6, min(max(vgs, tables.vds[0]), tables.vds[-1])).vgs
+    return vgs
+
+
+def copy_current(tables, corner, kind, length, density, reference_vds, vds, width):
+    """Current of a mirror copy of the given width at vds, whose reference runs at density and reference_vds."""
+    reference_vds = min(max(reference_vds, tables.vds[0]), tables.vds[-1])
+    try:
+        vgs = tables.at_current(kind, length, corner, density, reference_vds, 0.0)["vgs"]
+        return tables.point(kind, length, corner, vgs, clip(vds, tables), 0.0)["id"] * width
+    except TableError as error:
+        raise dz.SizingError(f"mirror copy at {corner.name}: {error}") from None
 
 
 def crossing(single_pole, pole):

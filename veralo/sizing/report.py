@@ -37,7 +37,7 @@ def worst_of(rows, figure, sense):
     return name, rows[name][figure]
 
 
-def table(header, rows, widths=None):
+def table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append("   * - " + str(row[0]))
@@ -81,8 +81,9 @@ def write(runs_file, predictions, cut_file, mismatch_file, out, run_name, sizes_
     lines += ["Devices", "-------", ""]
     sizes = dz.read(sizes_file)
     lines += table(["Device", "Type", "W um", "Fingers", "L um", "Design uA", "Role"],
-                   [[device.name, f"{device.kind}fet", f"{device.width_um:g}", f"{device.fingers} x {device.finger_um:g}",
-                     f"{device.length_um:g}", f"{device.current_ua:g}", device.role] for device in sizes.devices])
+                   [[device.name, f"{device.kind}fet", f"{device.width_um:g}",
+                     f"{device.fingers} x {device.finger_um:g}", f"{device.length_um:g}", f"{device.current_ua:g}",
+                     device.role] for device in sizes.devices])
     lines += [""] + table(["Passive", "Nets", "Size", "Role"],
                           [[cap.name, f"{cap.top}, {cap.bottom}", f"MIM {cap.side_um:g} x {cap.side_um:g} um", cap.role]
                            for cap in sizes.capacitors]
@@ -97,6 +98,31 @@ def write(runs_file, predictions, cut_file, mismatch_file, out, run_name, sizes_
                        [[device, f"{abs(op['vds']):.3f}", f"{abs(op['vdsat']):.3f}", f"{op['margin']:+.3f}",
                          f"{abs(op['id']) * 1e6:.2f}", f"{op['gm'] * 1e6:.1f}"]
                         for device, op in points.items() if op["id"] != 0]) + [""]
+
+    lines += ["Least saturation margin of each device", "--------------------------------------", "",
+              "The margin is |VDS| less |VDSAT| from the ac bench's operating point, over the 27 combinations. A",
+              "diode's margin is its threshold. The clamps carry no current and are left out.", ""]
+    margin_rows = []
+    for device in sizes.devices:
+        if device.current_ua == 0:
+            continue
+        worst = min(COMBINATIONS, key=lambda combination: results[combination.name]["op"][device.name]["margin"])
+        margin_rows.append([device.name, f"{results[worst.name]['op'][device.name]['margin']:+.3f}",
+                            label(worst.name)])
+    lines += table(["Device", "Least margin V", "Where"], margin_rows) + [""]
+
+    current_at = "ff_125_1.54"
+    lines += [f"Supply branches at {label(current_at)}", "-" * len(f"Supply branches at {label(current_at)}"), "",
+              "Design, predicted from the tables, and simulated (the device's drain current in the ac bench).", ""]
+    simulated_op = results[current_at]["op"]
+    branch_rows = []
+    for name in dz.SUPPLY_BRANCHES:
+        branch_rows.append([name, sizes.device(name).role, f"{sizes.device(name).current_ua:g}",
+                            f"{predictions[current_at]['branches_ua'][name]:.2f}",
+                            f"{abs(simulated_op[name]['id']) * 1e6:.2f}"])
+    branch_rows.append(["Total", "from vdd, reference included", f"{dz.budget(sizes) * 1e6:.1f}",
+                        f"{predictions[current_at]['idd_ma'] * 1e3:.1f}", f"{rows[current_at]['idd_ma'] * 1e3:.1f}"])
+    lines += table(["Device", "Branch", "Design uA", "Predicted uA", "Simulated uA"], branch_rows) + [""]
 
     lines += ["Simulated at the 27 combinations", "--------------------------------", ""]
     columns = ("gain_db", "gbw_mhz", "gbw_wired_mhz", "pm_deg", "cm_pm_deg", "vn_nv", "idd_ma", "swing_vpp",

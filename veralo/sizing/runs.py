@@ -2,12 +2,11 @@
 
 import json
 import math
-import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from veralo import spice
 from veralo.sizing import benches
 from veralo.sizing.benches import BenchError, COMBINATIONS, STRATEGIES
 
@@ -16,30 +15,11 @@ VCM = 0.78
 
 
 def ngspice(deck, folder, strict=True):
-    """Run one deck in its own folder with one thread; returns stdout and the name = value figures. Unless
-    strict, a deck whose analyses report errors still returns what it printed, with failed = 1 among the
-    figures."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
+    """One deck in its own folder; see spice.run_text."""
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    text = result.stdout + result.stderr
-    (folder / "run.log").write_text(text)
-    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I)
-    if failed and strict:
-        raise BenchError(f"ngspice failed in {folder}:\n{text[-1500:]}")
-    figures = {name.lower(): float(value)
-               for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+(?:[eE][-+]?\d+)?)\s*$",
-                                              result.stdout, re.M)}
-    if failed:
-        figures["failed"] = 1.0
-    return result.stdout, figures
+        return spice.run_text(deck, folder, TIMEOUT, strict)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def robust(make, folder, cm=True, agree=None):
@@ -67,17 +47,19 @@ def need(figures, names, where):
 
 
 def run_combination(sizes, combination, models, root, devices=()):
-    """Every bench at one combination; returns the figures, the strategy of each bench and the device table."""
+    """Every bench at one combination; returns the figures, the strategy of each bench and the device table.
+    A start-up from zero runs first, and every operating-point bench starts from its settled nets."""
     folder = Path(root) / combination.name
     result = {"combination": combination.name, "strategies": {}}
+    startup, nodes = benches_startup(sizes, combination, models, folder / "startup", VCM)
 
     def bench(name, make, cm=True, agree=None):
         text, figures, strategy, where = robust(
-            lambda strategy: make(sizes, combination, models, strategy, VCM), folder / name, cm, agree)
+            lambda strategy: make(sizes, combination, models, strategy, VCM, nodes=nodes), folder / name, cm, agree)
         result["strategies"][name] = strategy
         return text, figures, where
 
-    text, figures, _ = bench("ac", lambda *args: benches.ac_deck(*args, devices=devices))
+    text, figures, _ = bench("ac", lambda *args, **keys: benches.ac_deck(*args, devices=devices, **keys))
     result["ac"] = need(figures, ("gain_db", "gbw_mhz", "pm_deg", "gbw_wired_mhz", "pm_wired_deg", "check_idd"),
                         f"ac at {combination.label}")
     result["ac"]["idd_ma"] = result["ac"].pop("check_idd") * 1e3
@@ -90,7 +72,7 @@ def run_combination(sizes, combination, models, root, devices=()):
     _, figures, _ = bench("cmloop", benches.cmloop_deck)
     result["cmloop"] = need(figures, ("pm_deg", "loop_ugf_hz", "loop_dc_db"), f"cmloop at {combination.label}")
 
-    points, strategies, unsolved = swing(sizes, combination, models, folder / "swing")
+    points, strategies, unsolved = swing(sizes, combination, models, folder / "swing", nodes)
     result["swing"] = benches.swing_figures(points, unsolved=unsolved)
     result["swing"]["unsolved_targets"] = unsolved
     result["strategies"]["swing"] = strategies
@@ -104,20 +86,19 @@ def run_combination(sizes, combination, models, root, devices=()):
                         "settle_ns": benches.settle_time(times, values, final, 0.2e-6, 0.5e-3) * 1e9,
                         "overshoot_mv": (max(values) - final) * 1e3, "start_v": start}
 
-    _, figures = benches_startup(sizes, combination, models, folder / "startup")
-    result["startup"] = figures
-    result["startup"]["cm_error_mv"] = (figures["start_cm"] - result["node"]["check_cm"]) * 1e3
-    result["startup"]["idd_error_pct"] = (figures["start_idd"] / (result["ac"]["idd_ma"] * 1e-3) - 1) * 100
+    result["startup"] = startup
+    result["startup"]["cm_error_mv"] = (startup["start_cm"] - result["node"]["check_cm"]) * 1e3
+    result["startup"]["idd_error_pct"] = (startup["start_idd"] / (result["ac"]["idd_ma"] * 1e-3) - 1) * 100
     return result
 
 
-def swing(sizes, combination, models, folder):
+def swing(sizes, combination, models, folder, nodes=None):
     """The swing sweep, with every point whose operating point is false run again by the next strategy. A target
     that no strategy solves is left out, which swing_figures counts as a point without the gain."""
     left = benches.swing_targets()
     kept, used = {}, []
     for strategy in STRATEGIES:
-        text, _ = ngspice(benches.swing_deck(sizes, combination, models, strategy, VCM, left),
+        text, _ = ngspice(benches.swing_deck(sizes, combination, models, strategy, VCM, left, nodes=nodes),
                           Path(folder) / strategy.replace(" ", "_").replace("=", ""), strict=False)
         records = benches.swing_records(text)
         for target in list(left):
@@ -132,21 +113,29 @@ def swing(sizes, combination, models, folder):
 
 
 def final_common_mode(sizes, combination, models, folder):
-    """Output common mode at the DC point with vcm 50 mV up, which the step must settle to."""
+    """Output common mode at the DC point with vcm 50 mV up, which the step must settle to. Its operating point
+    starts from a start-up settled at that vcm."""
+    moved = VCM + benches.CMSTEP_V
+    _, nodes = benches_startup(sizes, combination, models, Path(folder) / "startup", moved)
+
     def make(strategy):
-        return benches.ac_deck(sizes, combination, models, strategy, VCM).replace(
-            f"Vcm vcm 0 {VCM:g}", f"Vcm vcm 0 {VCM + benches.CMSTEP_V:g}")
+        return benches.ac_deck(sizes, combination, models, strategy, moved, nodes=nodes)
     for strategy in STRATEGIES:
         _, figures = ngspice(make(strategy), Path(folder) / strategy.replace(" ", "_").replace("=", ""),
                              strict=False)
-        if benches.sane(figures, VCM + benches.CMSTEP_V) and not figures.get("failed"):
+        if benches.sane(figures, moved) and not figures.get("failed"):
             return figures["check_cm"]
     raise BenchError(f"no operating point found at vcm + {benches.CMSTEP_V:g} V in {folder}")
 
 
-def benches_startup(sizes, combination, models, folder):
-    text, figures = ngspice(benches.startup_deck(sizes, combination, models, STRATEGIES[0], VCM), folder)
-    return text, need(figures, ("start_cm", "start_idd", "start_diff"), f"start-up at {combination.label}")
+def benches_startup(sizes, combination, models, folder, vcm):
+    """A start-up from zero, settled at 20 us: its figures and every net's voltage."""
+    text, figures = ngspice(benches.startup_deck(sizes, combination, models, STRATEGIES[0], vcm), folder)
+    found = need(figures, ("start_cm", "start_idd", "start_diff"), f"start-up at {combination.label}")
+    if not (abs(found["start_cm"] - vcm) < 0.15 and 0.2e-3 < found["start_idd"] < 0.8e-3):
+        raise BenchError(f"the start-up at {combination.label} settled at an output common mode of "
+                         f"{found['start_cm']:.3f} V and {found['start_idd'] * 1e3:.3f} mA, not at the OTA's own point")
+    return found, benches.settled_nodes(figures, sizes)
 
 
 def run_all(sizes, models, root, jobs=4, combinations=COMBINATIONS, log=print):
