@@ -304,16 +304,26 @@ figures are given only to explain the choices.
 Operating points
 ----------------
 
-Each bench first prints an operating point (sense midpoint, supply current
-and output common mode). The sense midpoint reaches the outputs only through
-res_xhigh_po, whose body is a voltage-dependent behavioural resistor in
-ngspice 45, and at some combinations ngspice's gmin stepping ends on a point
-with the midpoint or the outputs tens of volts outside the rails. Such a
-point is no solution of the circuit, and removing either midpoint clamp or
-changing the stepping moves the failures to other combinations, while plain
-resistors in place of the sense resistors never show it. The project's own
-runs therefore check the printed point and rerun a bench with the next
-stepping strategy (``STRATEGIES`` in ``veralo/sizing/benches.py``) until the
-point is the OTA's own. A transient recomputes its own starting point, so the
-common-mode step also checks that its trace starts where the operating point
-was. The signoff benches of the next OTA issue need the same care.
+The sense midpoint reaches the outputs only through res_xhigh_po, whose body is
+a voltage-dependent behavioural resistor in ngspice 45. From a cold start,
+ngspice's gmin stepping sometimes ends on a point with the midpoint or the
+outputs tens of volts outside the rails, where a segment's body is driven far
+past its range. Such a point is no solution of the circuit. Removing either
+midpoint clamp or changing the stepping only moves the failures to other
+combinations, and plain resistors in place of the sense resistors never show
+it.
+
+The project's runs therefore start each combination with the start-up bench.
+Supply, reference and vcm ramp from zero, a proportional differential servo
+holds the outputs together, and the bench must settle at the OTA's own point
+(output common mode within 0.15 V of vcm, supply current between 0.2 and
+0.8 mA). Every net's settled voltage then becomes the nodeset of the other
+benches. Each bench still prints its operating point first and is run again
+with the next stepping strategy (``STRATEGIES`` in
+``veralo/sizing/benches.py``) when that point is false. A transient recomputes
+its own starting point, so the common-mode step also checks that its trace
+starts where the operating point was. In the runs tabled above every bench
+but the swing sweep found its point with the first strategy. The swing sweep
+needed further strategies for some targets at 19 of the 27 combinations, and
+at ff, -40 °C and 1.26 V one target found no true point at all. The signoff benches of the next OTA issue need the
+same care.

@@ -223,3 +223,12 @@ def test_an_unsolved_target_ends_the_swing():
     points = [point for point in sweep(lambda out: 60.0) if abs(point[0] - 0.35) > 1e-9]
     assert benches.swing_figures(points, unsolved=[0.35])["swing_vpp"] == pytest.approx(0.65, abs=1e-9)
     assert benches.swing_figures(points)["swing_vpp"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_report_refuses_runs_without_every_combination(tmp_path):
+    from veralo.sizing import report
+    (tmp_path / "results.json").write_text("{}")
+    print("a results file that holds no combination")
+    with pytest.raises(dz.SizingError, match="lacks the combinations tt_-40_1.26"):
+        report.write(tmp_path / "results.json", {}, tmp_path / "cut.json", tmp_path / "mismatch.json",
+                     tmp_path / "out.rst", "a test", tmp_path / "sizes.toml")

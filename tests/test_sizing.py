@@ -191,8 +191,9 @@ def test_every_device_is_at_least_the_shortest(sizes):
 def typical_run(sizes, models, tmp_path_factory):
     folder = tmp_path_factory.mktemp("typical")
     print("running the ac and noise benches at tt, 27 C, 1.4 V on the sizing netlist")
-    _, ac, _, _ = runs.robust(lambda strategy: benches.ac_deck(sizes, TYPICAL, models, strategy, runs.VCM),
-                              folder / "ac")
+    cascodes = [sizes.device("M3"), sizes.device("M5")]
+    _, ac, _, _ = runs.robust(lambda strategy: benches.ac_deck(sizes, TYPICAL, models, strategy, runs.VCM,
+                                                               devices=cascodes), folder / "ac")
     _, noise, _, _ = runs.robust(lambda strategy: benches.noise_deck(sizes, TYPICAL, models, strategy, runs.VCM),
                                  folder / "noise")
     return ac, noise
@@ -215,6 +216,18 @@ def test_predicted_gain_within_ten_percent(typical_run, typical_prediction):
     ratio = 10 ** ((predicted - simulated) / 20)
     print(f"DC gain predicted {predicted:.2f} dB, simulated {simulated:.2f} dB, ratio {ratio:.3f}")
     assert ratio == pytest.approx(1.0, rel=0.10)
+
+
+def test_predicted_saturated_swing_against_the_operating_point(sizes, typical_run, typical_prediction):
+    """The predicted swing is the range over which M3 and M5 stay saturated; the same range follows from the
+    simulated VDS and VDSAT of M3 and M5 at the operating point."""
+    op = benches.operating_points(typical_run[0], [sizes.device("M3"), sizes.device("M5")])
+    down = abs(op["M3"]["vds"]) - abs(op["M3"]["vdsat"])
+    up = abs(op["M5"]["vds"]) - abs(op["M5"]["vdsat"])
+    simulated = 4 * min(down, up)
+    print(f"saturated swing predicted {typical_prediction['swing_vpp']:.3f} Vpp, from the simulated operating "
+          f"point {simulated:.3f} Vpp")
+    assert typical_prediction["swing_vpp"] == pytest.approx(simulated, rel=0.2)
 
 
 def test_predicted_noise_within_fifteen_percent(typical_run, typical_prediction):
