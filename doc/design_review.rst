@@ -607,7 +607,9 @@ code, and each was found in runs of the sizing netlist on 2026-12-20.
        90 mV.
      - high
      - The fixed part's gate takes the CMFB output through a 250 kohm
-       low-pass, so at DC the loop sets the whole load.
+       low-pass, so at DC the loop sets the whole load. This departs from the
+       plan's fixed-biased part and its replica branch, so it needs a review of
+       its own (``veralo:review:fixed_load_lowpass`` in ``signoff/pending``).
      - The output common mode printed by every bench at 27 combinations.
    * - Z2
      - The Ap boosters' input noise through ro of M7 was two thirds of the

@@ -11,7 +11,7 @@ from the 10 uA reference drawn into the ``iref`` pin. Every device is a kit
 device: nfet_01v8_lvt and pfet_01v8_lvt with L of 0.35 um or more,
 cap_mim_m3_1 and res_xhigh_po.
 
-The sizes are generated, never drawn by hand. ``veralo/sizing/design.py``
+The sizes are generated from code. ``veralo/sizing/design.py``
 sizes each device from its role against gm/ID tables that ngspice builds from
 the kit (``make tables``, under ``build/gmid``), and writes
 ``design/ota_sizes.toml``. ``veralo/sizing/netlist.py`` writes the OTA
@@ -50,7 +50,7 @@ Topology
 
 The table gives each group and the rule that sizes it. The sizes themselves,
 with every device, finger plan and current, are in ``doc/ota_results.rst``
-(Devices), which the same run writes.
+(Devices), which ``python -m veralo.sizing doc`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,10 @@ with every device, finger plan and current, are in ``doc/ota_results.rst``
      - MAT, MAP, MAN, MKP, MKN, MKCP, MKCN, MASP, MASN, MAB, MAD
      - PMOS pair on 10 uA, folded into cascoded NMOS sinks of 7 uA, with
        2 uA long-L PMOS output sources. Its PMOS bias diode (MAD) has its own
-       2 uA sink (MAB), which booster_bias_open cuts.
+       2 uA sink (MAB), which booster_bias_open cuts. The diode and the
+       sources run at half the current density of the other PMOS sources, so
+       the output sources keep 50 mV over VDSAT under the M3 gates at ff and
+       125 °C.
    * - An common mode
      - MCT, MCA1, MCA2, MCB, MKD, MKCB, MKCD
      - a 6 uA PMOS difference pair that compares the average of the M3
@@ -94,7 +97,7 @@ with every device, finger plan and current, are in ``doc/ota_results.rst``
    * - M3 source reference
      - MXF, MXS
      - vref3 is vcm less the VGS of a sparse input-type follower at 1 uA, so
-       it sits a few hundred millivolts above the tail and follows it
+       it sits about 0.14 V above the tail at tt and follows it
    * - Ap boosters
      - MBT, MBA, MBB, MBSA, MBSB, MBCA, MBCB, MBMA, MBMB (each side)
      - NMOS pair on 12 uA, folded into PMOS cascodes over an NMOS mirror, with
@@ -161,22 +164,22 @@ full, and from ``python -m veralo.sizing predict`` on the same sizes.
      - Specification
      - Design target
    * - DC gain
-     - 72.8 dB
+     - 73.1 dB
      - ff, 125 °C, 1.26 V
      - 60 dB or more
      - 66 dB
    * - GBW into 1 pF per side
-     - 426.7 MHz
+     - 427.8 MHz
      - ss, 125 °C, 1.26 V
      - 375 MHz or more
      -
    * - GBW with 25 fF more per output
-     - 418.3 MHz
+     - 419.4 MHz
      - ss, 125 °C, 1.26 V
      -
      - 400 MHz
    * - Phase margin
-     - 60.2 degrees
+     - 60.4 degrees
      - ss, -40 °C, 1.54 V
      - 55 degrees or more
      - 60 degrees
@@ -186,31 +189,30 @@ full, and from ``python -m veralo.sizing predict`` on the same sizes.
      - 45 degrees or more
      - 50 degrees
    * - Input noise at 5 MHz
-     - 6.39 nV/rtHz
+     - 6.37 nV/rtHz
      - ss, 125 °C, 1.26 V
      - 8 nV/rtHz or less
      - 7 nV/rtHz
    * - Supply current, reference included
-     - 0.527 mA
+     - 0.528 mA
      - ff, 125 °C, 1.54 V
      - 0.6 mA or less
      - 0.57 mA
    * - Swing with the gain at 54 dB or more
-     - 0.65 Vpp
-     - ff, -40 °C, 1.26 V
+     - 0.80 Vpp
+     - ff, 125 °C, 1.26 V
      - 0.6 Vpp or more
      -
    * - Lower gain at +-0.3 V
-     - 66.5 dB
+     - 66.7 dB
      - ff, 125 °C, 1.26 V
      - 54 dB or more
      -
 
 Every design target is met. The swing sweep stops at +-0.5 V, so 1.0 Vpp
-means the whole sweep. At ff, -40 °C and 1.26 V one target of the sweep
-(-0.35 V) found no true operating point with any strategy, and the swing
-there is counted only to -0.325 V; every other combination gives 0.80 Vpp or
-more.
+means the whole sweep. Every device keeps at least 52 mV between VDS and
+VDSAT at every combination (M7F and M8F at ss, -40 °C, 1.26 V, and the An
+output sources MASP and MASN at ff, 125 °C, 1.26 V are the closest).
 
 The common-mode loop crosses at 14.9 to 21.1 MHz. After a 50 mV step of vcm
 the output common mode overshoots by at most 30.4 mV (ff, 125 °C, 1.4 V) and
@@ -218,19 +220,19 @@ settles to 0.5 mV of its DC value within 766 ns (ss, -40 °C, 1.26 V). Every
 start-up from zero settled, within 20 us, at the OTA's own point.
 
 With the current into the An booster's own PMOS bias diode cut (the net of
-booster_bias_open), the gain falls to 14.2 dB or less at every combination and
-the M3 gates fall, to between 0 V and 0.73 V.
+booster_bias_open), the gain falls to 25.8 dB or less at every combination and
+the M3 gates fall, to between 0 V and 0.78 V.
 
 Over 40 mismatch samples at ss, 125 °C, 1.26 V the least booster branch
-carries 1.164 uA (MASP) and the DC gain lies between 74.1 and 77.0 dB. At tt,
-27 °C, 1.4 V the least branch carries 1.141 uA (MCA2) and the gain lies
+carries 1.171 uA (MASP) and the DC gain lies between 74.3 and 77.3 dB. At tt,
+27 °C, 1.4 V the least branch carries 1.073 uA (MCA2) and the gain lies
 between 79.2 and 82.5 dB. The samples use the kit's mismatch parameters at the
 fixed seeds 2412 to 2451.
 
-The sizing's own prediction, from the tables alone, gives 73.4 dB of gain,
-459 MHz of GBW, 6.57 nV/rtHz and 0.527 mA at the worst combinations. At tt,
-27 °C and 1.4 V it gives 81.40 dB, 581 MHz and 4.83 nV/rtHz against 81.43 dB,
-547 MHz and 4.42 nV/rtHz simulated (``tests/test_sizing.py``). GBW is
+The sizing's own prediction, from the tables alone, gives 73.9 dB of gain,
+459 MHz of GBW, 6.58 nV/rtHz and 0.527 mA at the worst combinations. At tt,
+27 °C and 1.4 V it gives 81.38 dB, 581 MHz and 4.83 nV/rtHz against 81.42 dB,
+549 MHz and 4.40 nV/rtHz simulated (``tests/test_sizing.py``). GBW is
 predicted about 6 % high because the boosters' own poles are left out.
 
 Predictions
@@ -289,6 +291,9 @@ figures are given only to explain the choices.
      - 7.13 nV/rtHz at ss, 125 °C and 1.26 V, over the design's own 7, because
        the fold sources and mirror now carried more current against the pair
      - a 12 uA tail with 3 uA output branches: 6.39 nV/rtHz there
+   * - An output sources at MP0's current density
+     - 29 mV over VDSAT at ff, 125 °C and 1.26 V
+     - the An bias diode and sources at half that density: 52 mV
    * - Ap reference diode of 1/0.5 um, then 5/2 um
      - the narrow diode read 30 mV off the tables, and 5/2 um raised VSD of
        the loads to 0.29 V at ff and 125 °C, where the swing fell to 0.599 Vpp
@@ -324,6 +329,8 @@ with the next stepping strategy (``STRATEGIES`` in
 its own starting point, so the common-mode step also checks that its trace
 starts where the operating point was. In the runs tabled above every bench
 but the swing sweep found its point with the first strategy. The swing sweep
-needed further strategies for some targets at 19 of the 27 combinations, and
-at ff, -40 °C and 1.26 V one target found no true point at all. The signoff benches of the next OTA issue need the
+needed further strategies for some targets at 21 of the 27 combinations, and
+found a true point for every target. In an earlier run of the same kind one
+target at ff, -40 °C and 1.26 V found none, so the sweep counts such a target
+as a point without the gain. The signoff benches of the next OTA issue need the
 same care.

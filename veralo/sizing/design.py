@@ -245,11 +245,13 @@ def plan(tables, kit="sky130A"):
         scale = 1.0 if vsd is None else planner.mirror_scale("p", 2.0, 1 / per_amp, None, vsd)
         return add(name, "p", drain, gate, "vdd", density * current / scale, length, current, role)
 
-    # An booster: PMOS pair folded into cascoded NMOS sinks, with its own PMOS bias diode
+    # An booster: PMOS pair folded into cascoded NMOS sinks. Its own PMOS bias diode and sources run at half
+    # MP0's current density, so the output sources keep VDSAT + 50 mV under the M3 gates at ff and 125 C.
     an_tail, an_out, an_cm, an_bias = 10e-6, 2e-6, 6e-6, 2e-6
+    an_density = 2 * per_amp
     sink("MAB", "vbpa", an_bias, "An bias sink")
-    source("MAD", "vbpa", "vbpa", an_bias, "An bias diode")
-    source("MAT", "na", "vbpa", an_tail, "An tail")
+    source("MAD", "vbpa", "vbpa", an_bias, "An bias diode", density=an_density)
+    source("MAT", "na", "vbpa", an_tail, "An tail", density=an_density)
     wa = planner.width("MAP", "p", SHORTEST_UM, an_tail / 2, 17.4, TYPICAL, 0.5, 0.35)
     add("MAP", "p", "fap", "s3p", "na", wa, SHORTEST_UM, an_tail / 2, "An input")
     add("MAN", "p", "fan", "s3n", "na", wa, SHORTEST_UM, an_tail / 2, "An input")
@@ -259,8 +261,8 @@ def plan(tables, kit="sky130A"):
     add("MKN", "n", "fan", "vkb", "vss", wk, 1.0, sink_current, "An sink")
     sized("MKCP", "n", "g3p", "vkc", "fap", 0.5, an_out, 22.6, TYPICAL, 0.6, 0.2, "An sink cascode")
     sized("MKCN", "n", "g3n", "vkc", "fan", 0.5, an_out, 22.6, TYPICAL, 0.6, 0.2, "An sink cascode")
-    source("MASP", "g3p", "vbpa", an_out, "An output source")
-    source("MASN", "g3n", "vbpa", an_out, "An output source")
+    source("MASP", "g3p", "vbpa", an_out, "An output source", density=an_density)
+    source("MASN", "g3n", "vbpa", an_out, "An output source", density=an_density)
 
     # An common mode: the M3 sources against vref3, and the vref3 side feeds the sink diode
     source("MCT", "nc", "vbp", an_cm, "An common-mode tail")
