@@ -5,7 +5,7 @@ CI must end within 60 minutes on a machine with two cores. The figures below
 come from ``bash .ci/run`` on a clean clone with an empty ``HOME``, run on
 2026-12-20 under ``taskset -c 0,1`` so that it had two of the machine's cores,
 after the OTA sizing was added (18 test cells, the gm/ID tables and the sizes
-check). The step times are
+check). Other jobs shared the machine's remaining cores during this run. The step times are
 those that ``.ci/run`` prints, and the pytest time is pytest's own. The parts of
 ``make test`` after pytest were not timed apart in this run, except the
 faults check, whose time signoff prints.
@@ -21,24 +21,24 @@ faults check, whose time signoff prints.
      - 3 s
      - 3 min
    * - Create ``.venv`` and install the package from PyPI, building pydsm
-     - 59 s
+     - 65 s
      - (part of the install budget)
    * - ``make check-sizes`` (gm/ID tables and the sizes comparison)
-     - 15 s
+     - 17 s
      - (part of the 4 min for tables, sizing, layouts and netlists)
    * - ``make test``
-     - 133 s
+     - 165 s
      - 15 min
-   * - of which pytest (568 tests and 1 listed miss)
-     - 35 s
+   * - of which pytest (569 tests and 1 listed miss)
+     - 40 s
      - 5 min
    * - of which the tables and sizes again, layouts and netlists, the
        structure check, ``signoff run signoff/primitives.toml`` with its four
-       faults (63 s of it), and the junction comparison
-     - 98 s
+       faults (82 s of it), and the junction comparison
+     - 125 s
      - 10 min
    * - Total
-     - 210 s
+     - 250 s
      - 60 min
 
 ``make contact-study`` is not part of CI. It signs off six variants of the MOS

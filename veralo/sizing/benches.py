@@ -21,6 +21,10 @@ SWING_GAIN_DB = 54.0
 # outside the rails; another stepping path finds the real point.
 STRATEGIES = ("gminsteps=50", "gminsteps=1", "noopiter gminsteps=0", "gmin=1e-15")
 
+# an operating point is the OTA's own when its common modes lie this near vcm and its supply current inside
+NEAR_VCM_V = 0.15
+SUPPLY_RANGE_A = (0.2e-3, 0.8e-3)
+
 
 class BenchError(RuntimeError):
     pass
@@ -116,13 +120,17 @@ def checks():
             "let check_cm = (v(outp) + v(outn))/2", "print check_vmid check_idd check_cm"]
 
 
-def sane(figures, vcm, cm=True):
+def sane(figures, vcm):
     """True when the printed operating point is the OTA's own and not a false solver point."""
     try:
         vmid, idd, outcm = figures["check_vmid"], figures["check_idd"], figures["check_cm"]
     except KeyError:
         return False
-    return abs(vmid - vcm) < 0.15 and 0.2e-3 < idd < 0.8e-3 and (not cm or abs(outcm - vcm) < 0.15)
+    return own_point(outcm, idd, vcm) and abs(vmid - vcm) < NEAR_VCM_V
+
+
+def own_point(common_mode, supply, vcm):
+    return abs(common_mode - vcm) < NEAR_VCM_V and SUPPLY_RANGE_A[0] < supply < SUPPLY_RANGE_A[1]
 
 
 # ac
@@ -289,7 +297,7 @@ def swing_records(text):
 
 def point_sane(record, vcm):
     out, gain, vmid, idd = record
-    return abs(vmid - vcm) < 0.15 and 0.2e-3 < idd < 0.8e-3
+    return own_point(vmid, idd, vcm)
 
 
 def swing_figures(points, least_db=SWING_GAIN_DB, edge=SWING_EDGE_V, unsolved=()):

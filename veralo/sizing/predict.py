@@ -157,7 +157,7 @@ def combination_figures(sizes, tables, card, combination):
     single_pole = m1.gm / (2 * math.pi * (LOAD_F + own + WIRING_F))
 
     # the M3 sources hold a pole that the slow An booster can't lift near GBW, so it lowers the crossing
-    source_cap = (m3.cgs + m1.cdd + junction(tables, device("M1"), corner, vref3 - 0.0)
+    source_cap = (m3.cgs + m1.cdd + junction(tables, device("M1"), corner, vref3)
                   + junction(tables, device("M3"), corner, vref3) + an_in.cgg)
     pole = (m3.gm + m3.gmbs) / (2 * math.pi * source_cap)
     gbw_mhz = crossing(single_pole, pole) / 1e6
@@ -166,9 +166,8 @@ def combination_figures(sizes, tables, card, combination):
     pair = thermal(tables, device("M1"), corner, m1.gm, m1.vgs)
     loads = thermal(tables, load, corner, m7.gm, m7.vgs)
     ap_noise = booster_noise(tables, corner, device, ("MBAp", "MBBp"), ("MBSAp", "MBSBp"), ("MBMAp", "MBMBp"),
-                             ap_in, vdd)
-    an_noise = booster_noise(tables, corner, device, ("MAP", "MAN"), ("MASP", "MASN"), ("MKP", "MKN"), an_in,
-                             vdd) / 2
+                             ap_in)
+    an_noise = booster_noise(tables, corner, device, ("MAP", "MAN"), ("MASP", "MASN"), ("MKP", "MKN"), an_in) / 2
     side = pair + loads + ap_noise * m7.gds ** 2 + an_noise * m1.gds ** 2
     noise_nv = math.sqrt(2 * side) / m1.gm * 1e9
 
@@ -177,20 +176,18 @@ def combination_figures(sizes, tables, card, combination):
     swing = 4 * min(vcm - low, high - vcm)
 
     # sense network: its time constant and the overshoot that the midpoint's own capacitance leaves
-    sense_r = device_sense(sizes, card, corner)
     error_input = bias(tables, device("MEA"), corner, device("MEA").current_ua * 1e-6, 0.5, 0.2)
     clamp = junction(tables, device("MCLM"), corner, vcm)
     resistor = next(item for item in sizes.resistors if item.name == "RSP")
     end_cap = 2 * 0.5 * P2PS_F_PER_UM2 * (resistor.width_um - 0.056) * (resistor.length_um + 2.08)
     midpoint = error_input.cgg + clamp + end_cap
+
     # branch currents: each mirror copy at its estimated VDS against its reference
     iref_density = dz.IREF / device("M0R").width_um
     sink_nodes = {"M0": tail, "MB1": vdd - bias_vgs(tables, device("MP0"), corner),
                   "MAB": vdd - bias_vgs(tables, device("MAD"), corner), "MXS": vref3,
                   "MBTp": vdd - vsd7 - ap_in.vgs, "MBTn": vdd - vsd7 - ap_in.vgs,
-                  "MRAS": vdd - ra.vgs, "MPCS": vbpc, "MET": vcm - bias(tables, device("MEA"), corner,
-                                                                           device("MEA").current_ua * 1e-6, 0.5,
-                                                                           0.2).vgs}
+                  "MRAS": vdd - ra.vgs, "MPCS": vbpc, "MET": vcm - error_input.vgs}
     branches = {"M0R": dz.IREF}
     for name, node in sink_nodes.items():
         branches[name] = copy_current(tables, corner, "n", 0.5, iref_density, tail, max(node, 0.05),
@@ -212,7 +209,7 @@ def combination_figures(sizes, tables, card, combination):
             "branches_ua": {name: current * 1e6 for name, current in branches.items()},
             "tail_v": tail, "vref3_v": vref3, "vsd7_v": vsd7, "an_gain_db": 20 * math.log10(an_gain),
             "ap_gain_db": 20 * math.log10(ap_gain), "sense_mohm": sense / 1e6,
-            "rs_cs_ns": sense_r * sense_cap * 1e9, "cmid_ratio": midpoint / (2 * sense_cap),
+            "rs_cs_ns": sense * sense_cap * 1e9, "cmid_ratio": midpoint / (2 * sense_cap),
             "ap_fold_vsd_v": source_vsd, "an_fold_vds_v": fold_n,
             "margins": {point.name: point.margin for point in (m1, m3, m5, m7, ap_source, an_sink)}}
 
@@ -241,7 +238,7 @@ def crossing(single_pole, pole):
     return math.sqrt(2 * single_pole ** 2 / (1 + math.sqrt(1 + 4 * (single_pole / pole) ** 2)))
 
 
-def booster_noise(tables, corner, device, inputs, sources, mirrors, input_point, vdd):
+def booster_noise(tables, corner, device, inputs, sources, mirrors, input_point):
     """Input-referred noise density (V^2/Hz) of a booster: its pair, and its fold sources and mirror referred
     through their transconductance against the pair's."""
     total = 0.0

@@ -22,7 +22,7 @@ def ngspice(deck, folder, strict=True):
         raise BenchError(str(error)) from None
 
 
-def robust(make, folder, cm=True, agree=None):
+def robust(make, folder, agree=None):
     """Run a deck with each operating-point strategy until its operating point is the OTA's own. agree, when
     given, must also hold on the figures: a transient recomputes its own starting point, which can be false
     where the op before it was true."""
@@ -30,7 +30,7 @@ def robust(make, folder, cm=True, agree=None):
     for strategy in STRATEGIES:
         where = Path(folder) / strategy.replace(" ", "_").replace("=", "")
         text, figures = ngspice(make(strategy), where, strict=False)
-        if benches.sane(figures, VCM, cm) and (agree is None or agree(figures)):
+        if benches.sane(figures, VCM) and (agree is None or agree(figures)):
             # a true operating point whose analysis still failed is a real failure
             if figures.get("failed"):
                 raise BenchError(f"ngspice failed in {where} at a true operating point; see {where / 'run.log'}")
@@ -53,9 +53,9 @@ def run_combination(sizes, combination, models, root, devices=()):
     result = {"combination": combination.name, "strategies": {}}
     startup, nodes = benches_startup(sizes, combination, models, folder / "startup", VCM)
 
-    def bench(name, make, cm=True, agree=None):
+    def bench(name, make, agree=None):
         text, figures, strategy, where = robust(
-            lambda strategy: make(sizes, combination, models, strategy, VCM, nodes=nodes), folder / name, cm, agree)
+            lambda strategy: make(sizes, combination, models, strategy, VCM, nodes=nodes), folder / name, agree)
         result["strategies"][name] = strategy
         return text, figures, where
 
@@ -132,7 +132,7 @@ def benches_startup(sizes, combination, models, folder, vcm):
     """A start-up from zero, settled at 20 us: its figures and every net's voltage."""
     text, figures = ngspice(benches.startup_deck(sizes, combination, models, STRATEGIES[0], vcm), folder)
     found = need(figures, ("start_cm", "start_idd", "start_diff"), f"start-up at {combination.label}")
-    if not (abs(found["start_cm"] - vcm) < 0.15 and 0.2e-3 < found["start_idd"] < 0.8e-3):
+    if not benches.own_point(found["start_cm"], found["start_idd"], vcm):
         raise BenchError(f"the start-up at {combination.label} settled at an output common mode of "
                          f"{found['start_cm']:.3f} V and {found['start_idd'] * 1e3:.3f} mA, not at the OTA's own point")
     return found, benches.settled_nodes(figures, sizes)
