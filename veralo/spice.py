@@ -87,7 +87,7 @@ def run_text(deck, folder=None, timeout=300, strict=True):
         text = result.stdout + result.stderr
         if folder:
             (where / "run.log").write_text(text)
-    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal error", text, re.M | re.I)
+    failed = result.returncode != 0 or re.search(r"^\s*Error|fatal error|aborted", text, re.M | re.I)
     if failed and strict:
         raise SpiceError(f"ngspice failed on {path}:\n{text[-3000:]}")
     figures = {}

@@ -3,15 +3,15 @@
 import math
 from dataclasses import dataclass
 
+from veralo.chain import KELVIN
+from veralo.loop import BOLTZMANN
 from veralo.sizing import design as dz
 from veralo.sizing import netlist
 from veralo.sizing.benches import COMBINATIONS, LOAD_F, WIRING_F
 from veralo.sizing.tables import TableError
 
-BOLTZMANN = 1.380649e-23
 # res_xhigh_po's parasitic to the substrate, half at each end of a segment (kit's cap_p2ps, crpf_precision)
 P2PS_F_PER_UM2 = 1.06e-16
-KELVIN = 273.15
 
 
 @dataclass

@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from veralo import spice, tech
+from veralo.chain import KELVIN
+from veralo.loop import BOLTZMANN
 
 
 class TableError(RuntimeError):
@@ -31,7 +33,6 @@ NOISE_FREQUENCY = 5e6
 JUNCTION_VOLTS = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2)
 JUNCTION_AREA = 10.0
 JUNCTION_SIDEWALL = 10.0
-BOLTZMANN = 1.380649e-23
 TIMEOUT = 300
 TOLERANCE = 1e-9
 
@@ -156,19 +157,10 @@ def simulate(text, folder):
     # remove old results, because every plot is appended
     for stale in ("noise.raw", "dc.raw", "junction.raw"):
         (folder / stale).unlink(missing_ok=True)
-    (folder / "sweep.sp").write_text(text)
-
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], capture_output=True, text=True, timeout=TIMEOUT,
-                                cwd=folder)
-    except FileNotFoundError:
-        raise TableError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "sweep.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal error|aborted", log, re.M | re.I):
-        raise TableError(f"ngspice failed in {folder} (see sweep.log):\n{log[-3000:]}")
+        spice.run_text(text, folder, TIMEOUT)
+    except spice.SpiceError as error:
+        raise TableError(f"{error} (see {folder / 'run.log'})") from None
 
 
 def ngspice_version():
@@ -265,7 +257,7 @@ def collect(kind, corner, lengths, folder):
             total[row, step] = vector(plot, instance, 1, path)[0] ** 2 / FINGER_WIDTH
     gm = arrays["gm"][:, VSB.index(NOISE_VSB), VDS.index(NOISE_VDS), :]
     arrays["sid"], arrays["sid_total"] = thermal, total
-    arrays["gamma"] = thermal / (4 * BOLTZMANN * (corner.temp + 273.15) * gm)
+    arrays["gamma"] = thermal / (4 * BOLTZMANN * (corner.temp + KELVIN) * gm)
 
     # read the drain junction, one plot over the reverse voltage
     path = folder / "junction.raw"
