@@ -586,8 +586,10 @@ here yet.
 Findings of the OTA sizing
 --------------------------
 
-Sizing the whole OTA turned up these cases. Each has its fix in the sizing
-code, and each was found in runs of the sizing netlist on 2026-12-20.
+Sizing the whole OTA turned up these cases. Z1 to Z4 were found in runs of
+the sizing netlist on 2026-12-20 and have their fixes in the sizing code. Z5
+was found by comparing the OTA guide's Topology rules with the sizes, and has
+no fix yet.
 
 .. list-table::
    :header-rows: 1
@@ -640,6 +642,12 @@ code, and each was found in runs of the sizing netlist on 2026-12-20.
      - ``test_false_operating_points_are_told_apart`` and the strategies
        that each bench used, kept in ``build/ota_runs/results.json``. The
        signoff benches of the schematic issue must handle it too.
+   * - Z5
+     - M2 has M1's total width but its own finger split, 62 fingers of
+       5.01 um against M1's 60 of 5.18 um, so the pair's halves differ.
+     - low
+     - None yet; the OTA guide (Topology) says so.
+     - No bench or test.
 
 Temperature coefficient of res_xhigh_po
 ---------------------------------------

@@ -40,7 +40,11 @@ Ports
      - common-mode reference of the inputs and the outputs, 0.78 V
    * - iref
      - input
-     - 10 uA drawn from the pin into the tail's reference branch
+     - 10 uA drawn from the pin into the tail's reference branch. No block
+       of the project makes this current, so its accuracy is that of your
+       bias generator. Every figure is at exactly 10 uA. GBW falls with a
+       smaller current and the supply current rises with a larger one, and
+       the tolerance over which the rows hold has not been run.
    * - vdd, vss
      - supply
      - 1.4 V +- 10 %
@@ -60,9 +64,10 @@ with every device, finger plan and current, are in ``doc/ota_results.rst``
      - Sizing rule
    * - Input pair
      - M1, M2
-     - gm/ID of 17.6 at ss and 125 °C and 200 uA a side, L 0.35 um, in
-       fingers whose count is a multiple of 20 so the reference replica is
-       whole fingers
+     - gm/ID of 17.6 at ss and 125 °C and 200 uA a side, L 0.35 um. M1 is
+       in fingers whose count is a multiple of 20, so the reference replica
+       M1R is whole fingers. M2 has M1's total width in 62 fingers of
+       5.01 um against M1's 60 of 5.18 um, so the two halves are not alike.
    * - Tail
      - M0, M0R, M1R
      - 400 uA at gm/ID 19 (L 0.5 um). The reference branch takes the 10 uA
