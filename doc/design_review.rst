@@ -643,8 +643,8 @@ no fix yet.
        that each bench used, kept in ``build/ota_runs/results.json``. The
        signoff benches of the schematic issue must handle it too.
    * - Z5
-     - M2 has M1's total width but its own finger split, 62 fingers of
-       5.01 um against M1's 60 of 5.18 um, so the pair's halves differ.
+     - M2 has M1's total width but not M1's finger multiple, so its finger
+       split lands on another count and the pair's halves differ.
      - low
      - None yet; the OTA guide (Topology) says so.
      - No bench or test.
